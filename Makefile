@@ -1,7 +1,7 @@
 # ovecal build
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ovecal_bootsw ovecal_cdac ovecal_comparator ovecal_ddac
+CELLS := ovecal_bootsw ovecal_cdac_array ovecal_cdac_driver ovecal_comparator ovecal_ddac
 
 .PHONY: all netlists
 

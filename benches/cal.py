@@ -47,7 +47,7 @@ def tone(amplitude, stop):
     return " ".join(points)
 
 
-def control_script(plan, stop, vdd, saves):
+def control_script(plan, stop, vdd, saves, devices):
     """Stops once a frame: read the last code, update its search, set the next input."""
     half = vdd / 2
     # ngspice reads ">" in a control line as a redirection, so comparisons use gt
@@ -88,8 +88,10 @@ def control_script(plan, stop, vdd, saves):
     lines += ["resume"]
     for name in sorted({entry["search"].name for entry in plan if entry["search"]}):
         lines.append(f'echo "search {name} $&lo_{name} $&hi_{name}"')
-    # a wide page keeps every group of the listing on one line
-    lines += ["set width=4000", "show c : capacitance", "linearize", f"wrdata cal.txt {saves}", ".endc"]
+    # list each array capacitor on its own, because show cuts long names in a group
+    for index, device in enumerate(devices):
+        lines += [f'echo "drawn {index}"', f"show {device} : capacitance"]
+    lines += ["linearize", f"wrdata cal.txt {saves}", ".endc"]
     return "\n".join(lines)
 
 
@@ -169,8 +171,9 @@ binn inn_mid 0 v = {COMMON_MODE} - v(tone) / 2
 vinn_dc inn_source inn_mid dc 0
 rinn inn_source vinn 100
 """ + wholechip.instance()
-    saves = " ".join(f"v(xdut.{name})" for name in PROBES) + " " + " ".join(f"v({name})" for name in OUTPUTS)
-    control = control_script(plan, stop, vdd, saves)
+    saves = " ".join(wholechip.probe(name) for name in PROBES) + " " + " ".join(f"v({name})" for name in OUTPUTS)
+    capacitors = array_capacitors(cells_path)
+    control = control_script(plan, stop, vdd, saves, [entry[4] for entry in capacitors])
 
     began = clock.time()
     output = wholechip.run("cal", wholechip.deck("* ovecal cal", stimulus, control, run_folder), run_folder)
@@ -178,43 +181,39 @@ rinn inn_source vinn 100
     print(f"simulated {stop * 1e6:.2f} us in {minutes:.1f} CPU minutes", flush=True)
 
     time, values = wholechip.read_columns(run_folder / "cal.txt", PROBES + OUTPUTS)
-    drawn = drawn_weights(output, cells_path)
+    drawn = drawn_weights(output, capacitors)
     report_mct(time, values, vdd, drawn)
     report_supply(output, time, values, vdd, vref, drawn, conversions)
 
 
-def drawn_weights(output, cells_path):
-    """Differential weights from the capacitances that the simulator drew for both DAC halves."""
+ARRAY_PATH = "xdut.xcore.xdac.xarray"
+
+
+def array_capacitors(cells_path):
+    """The array's capacitors, each with the name under which the simulator holds it."""
+    capacitors = netlist.read_capacitors(open(cells_path).read(), subckt="ovecal_cdac_array")
+    listed = []
+    for name, first, second, farads in capacitors:
+        if first == second:
+            continue
+        # a kit MIM is a subcircuit whose capacitor is c1; a parasitic is a plain capacitor
+        device = f"c.{ARRAY_PATH}.{name.lower()}.c1" if name.lower().startswith("x") else f"c.{ARRAY_PATH}.{name.lower()}"
+        listed.append((name, first, second, farads, device))
+    return listed
+
+
+def drawn_weights(output, capacitors):
+    """Differential weights from the capacitances that the simulator drew for the array."""
     values = {}
-    for block in re.split(r"\n\s*\n", output):
-        devices = re.search(r"(?m)^\s*device\s+(.*)$", block)
-        sizes = re.search(r"(?m)^\s*capacitance\s+(.*)$", block)
-        if devices and sizes:
-            for name, value in zip(devices.group(1).split(), sizes.group(1).split()):
-                values[name.lower()] = float(value)
-    capacitors = netlist.read_capacitors(open(cells_path).read(), subckt="ovecal_cdac")
-    driven = [f"bot{i}" for i in range(12)] + ["dummy"]
-    sides = []
-    for half in ("xdacp", "xdacn"):
-        drawn = []
-        for name, first, second, farads in capacitors:
-            key = f"c.xdut.{half}.{name.lower()}.c1" if name.lower().startswith("x") else f"c.xdut.{half}.{name.lower()}"
-            drawn.append((name, first, second, values[listed_name(values, key)]))
-        single = weights.node_weights(drawn, floating=["top", "lsb"], driven=driven)
-        sides.append(single)
-    bit_weights = numpy.array([sides[0][f"bot{i}"] + sides[1][f"bot{i}"] for i in range(12)])
-    step = (sides[0]["dummy"] + sides[1]["dummy"]) / 31.0
+    for index, block in re.findall(r"(?ms)^drawn (\d+)\s*$(.*?)(?=^drawn \d+\s*$|\Z)", output):
+        sizes = re.search(r"(?m)^\s*capacitance\s+(\S+)", block)
+        if sizes:
+            values[int(index)] = float(sizes.group(1))
+    if len(values) != len(capacitors):
+        raise wholechip.BenchError(f"the simulator listed {len(values)} of the array's {len(capacitors)} capacitors")
+    drawn = [(name, first, second, values[index]) for index, (name, first, second, _, _) in enumerate(capacitors)]
+    bit_weights, step = weights.array_weights(drawn)
     return {"bits": bit_weights, "step": step}
-
-
-def listed_name(values, key):
-    """The name under which show lists a capacitor: it cuts long names to their first 21 characters."""
-    if key in values:
-        return key
-    found = [name for name in values if len(name) >= 21 and key.startswith(name)]
-    if len(found) != 1:
-        raise wholechip.BenchError(f"the simulator listed {len(found)} capacitors for {key}")
-    return found[0]
 
 
 def frame_lines(time, values, vdd, when, mirror):

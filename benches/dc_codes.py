@@ -39,7 +39,7 @@ rinp inp_source vinp 100
 vinn_source inn_source 0 pwl({minus})
 rinn inn_source vinn 100
 """ + wholechip.instance()
-    saves = " ".join(f"v(xdut.{name})" if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
+    saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
     control = f"""
 .control
 set num_threads=1

@@ -159,9 +159,20 @@ def mim_sigma_coefficient():
     return float(match.group(1))
 
 
+P_SIDE = {"top_p": "top", "lsb_p": "lsb", "dummy_p": "dummy", **{f"botp{bit}": f"bot{bit}" for bit in range(12)}}
+
+
 def dac_groups(cells_path, corner):
-    """Capacitors of one DAC half, grouped by bit, with the nominal farads of each MIM unit."""
-    capacitors = netlist.read_capacitors(pathlib.Path(cells_path).read_text(), subckt="ovecal_cdac", corner=corner)
+    """Capacitors of the P side of the array, grouped by bit, with the nominal farads of each MIM unit.
+
+    The model's two sides are drawn from the same nominal half. Capacitors from the P side to
+    N-side nets count as load to ground.
+    """
+    array = netlist.read_capacitors(pathlib.Path(cells_path).read_text(), subckt="ovecal_cdac_array", corner=corner)
+    capacitors = []
+    for name, node_a, node_b, farads in array:
+        if node_a in P_SIDE or node_b in P_SIDE:
+            capacitors.append((name, P_SIDE.get(node_a, node_a), P_SIDE.get(node_b, node_b), farads))
     groups = {"bit": [[] for _ in range(12)], "dummy": [], "bridge": [], "top": 0.0, "lsb": 0.0}
     bottoms = {f"bot{bit}": bit for bit in range(12)}
     for name, node_a, node_b, farads in capacitors:

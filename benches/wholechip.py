@@ -112,12 +112,12 @@ def instance():
     return f"""xdut avdd dvdd 0 vref vinp vinn clk rst_n start {outputs} ovecal
 {loads}
 .option rshunt=1e12
-.ic v(xdut.cmp_p)=0 v(xdut.cmp_n)={{vdd}}
+.ic v(xdut.xcore.cmp_p)=0 v(xdut.xcore.cmp_n)={{vdd}}
 """
 
 
 def deck(title, stimulus, control, run_folder):
-    """A complete deck: header, cells, kit cells, top level, stimulus and control."""
+    """A complete deck: header, cells, kit cells, the levels above the cells, stimulus and control."""
     header = setting("header")
     cells = setting("netlist")
     kit = kit_cells(run_folder / "kit_cells.spice")
@@ -127,6 +127,8 @@ def deck(title, stimulus, control, run_folder):
         f".include {header}",
         f".include {cells}",
         f".include {kit}",
+        f".include {ROOT / 'spice' / 'ovecal_cdac.spice'}",
+        f".include {ROOT / 'spice' / 'ovecal_core.spice'}",
         f".include {top}",
         stimulus,
         control,
@@ -164,6 +166,14 @@ def read_columns(path, names):
     return data[:, 0], {name: data[:, 2 * n + 1] for n, name in enumerate(names)}
 
 
+CORE_NETS = ("top_p", "top_n", "sample", "cmp_p", "cmp_n")
+
+
+def probe(name):
+    """The saved vector of a net: the analog core's own nets, or the top level's."""
+    return f"v(xdut.xcore.{name})" if name in CORE_NETS else f"v(xdut.{name})"
+
+
 def at(time, values, when):
     return numpy.interp(when, time, values)
 
@@ -181,13 +191,9 @@ def edges(time, values, level, rising=True):
 
 
 def dac_weights(cells_path):
-    """Differential bit weights and the d-DAC step from the capacitances in the netlist of ovecal_cdac."""
-    capacitors = netlist.read_capacitors(pathlib.Path(cells_path).read_text(), subckt="ovecal_cdac")
-    driven = [f"bot{i}" for i in range(12)] + ["dummy"]
-    single = weights.node_weights(capacitors, floating=["top", "lsb"], driven=driven)
-    bit_weights = numpy.array([2.0 * single[f"bot{i}"] for i in range(12)])
-    step = 2.0 * single["dummy"] / 31.0
-    return bit_weights, step
+    """Differential bit weights and the d-DAC step from the capacitances in the netlist of the array."""
+    capacitors = netlist.read_capacitors(pathlib.Path(cells_path).read_text(), subckt="ovecal_cdac_array")
+    return weights.array_weights(capacitors)
 
 
 def conversions(time, values, vdd, first_after=0.0):

@@ -58,6 +58,42 @@ def node_weights(capacitors, floating, driven):
     return {node: float(gains[0, column[node]]) for node in driven}
 
 
+def node_gains(capacitors, floating, driven):
+    """Derivative of every floating node's voltage with respect to each driven node.
+
+    Returns a dict of dicts, gains[floating_node][driven_node], under the same rules as
+    node_weights.
+    """
+    floating = list(floating)
+    driven = list(driven)
+    gains = {}
+    for index, node in enumerate(floating):
+        order = [node] + floating[:index] + floating[index + 1:]
+        gains[node] = node_weights(capacitors, order, driven)
+    return gains
+
+
+ARRAY_FLOATING = ("top_p", "lsb_p", "top_n", "lsb_n")
+ARRAY_DRIVEN = tuple([f"botp{i}" for i in range(12)] + [f"botn{i}" for i in range(12)] + ["dummy_p", "dummy_n"])
+
+
+def array_weights(capacitors, ground=("vss",)):
+    """Differential bit weights and d-DAC step of the two-sided array, in volts per volt.
+
+    A set bit moves its P bottom plate down and its N bottom plate up, and one d-DAC
+    code moves the two dummy bottom plates 1/31 of the reference in opposite directions.
+    Nodes other than the floating and driven ones (vss, substrate) are AC ground.
+    """
+    gains = node_gains(capacitors, ARRAY_FLOATING, ARRAY_DRIVEN)
+
+    def differential(node):
+        return gains["top_p"][node] - gains["top_n"][node]
+
+    bits = np.array([differential(f"botp{i}") - differential(f"botn{i}") for i in range(12)])
+    step = (differential("dummy_p") - differential("dummy_n")) / 31.0
+    return bits, step
+
+
 def differential_weights(p_side, n_side):
     """Sum of the P- and N-side weights, which switch in opposite directions."""
     if isinstance(p_side, Mapping) and isinstance(n_side, Mapping):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ovecal.netlist import read_capacitors
-from ovecal.weights import differential_weights, node_weights, nominal_weights
+from ovecal.weights import array_weights, differential_weights, node_weights, nominal_weights, split_array
 
 CASES = Path(__file__).parent / "cases"
 
@@ -83,3 +83,44 @@ def test_weights_from_schematic_netlist():
     assert half["bot[1]"] / half["bot[0]"] == pytest.approx(2.0)
     assert half["bot[3]"] / half["bot[2]"] == pytest.approx(3.0)
     assert half["dummy"] / half["bot[0]"] == pytest.approx(2.0)
+
+
+def two_sided(p_units=(1, 2, 3, 6, 11, 20), coupling=0.0):
+    # one side each from split_array, renamed to the array's nets
+    capacitors = []
+    for side, units in (("p", p_units), ("n", (1, 2, 3, 6, 11, 20))):
+        for name, node_a, node_b, value in split_array(units):
+            rename = {"top": f"top_{side}", "lsb": f"lsb_{side}", "dummy": f"dummy_{side}", "vss": "vss"}
+            nodes = [rename.get(node, node.replace("bot", f"bot{side}")) for node in (node_a, node_b)]
+            capacitors.append((f"{name}{side}", nodes[0], nodes[1], value))
+    if coupling:
+        capacitors.append(("ctt", "top_p", "top_n", coupling))
+    return capacitors
+
+
+def test_array_weights_symmetric():
+    bits, step = array_weights(two_sided())
+    half = node_weights(split_array(), ["top", "lsb"], [f"bot{i}" for i in range(12)] + ["dummy"])
+    print(bits / bits[0], step)
+    assert bits == pytest.approx([2 * half[f"bot{i}"] for i in range(12)])
+    assert step == pytest.approx(2 * half["dummy"] / 31)
+
+
+def test_array_weights_coupling_and_order():
+    # a capacitor between the top plates shrinks every differential weight alike
+    plain, _ = array_weights(two_sided())
+    coupled, _ = array_weights(two_sided(coupling=10.0))
+    print(coupled / plain)
+    assert (coupled / plain) == pytest.approx(np.full(12, coupled[11] / plain[11]))
+    assert 0.5 < coupled[11] / plain[11] < 0.9
+
+    # a larger P-side bit 11 raises that weight only, whichever side carries the change
+    heavier, _ = array_weights(two_sided(p_units=(1, 2, 3, 6, 11, 21)))
+    assert heavier[5] > plain[5] and heavier[11] > plain[11]
+    assert heavier[0] == pytest.approx(plain[0], rel=0.05)
+
+
+def test_array_weights_missing_node():
+    capacitors = [entry for entry in two_sided() if entry[2] != "botn4"]
+    with pytest.raises(ValueError):
+        array_weights(capacitors)

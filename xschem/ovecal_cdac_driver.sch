@@ -4,46 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {ovecal_cdac: one side of the split capacitor DAC} 0 -560 0 0 0.6 0.6 {}
-T {Units are 4 x 4 um cap_mim_m3_1 (34 fF, 0.11% matching), top plate (c0) on top or lsb.
-Bit i unit counts 1 2 3 6 11 20 in each section give radix about 1.85 with the bridge.
-Bridge of 1.25 units: bit 5 weighs about 1/1.85 of bit 6, so bit 6 keeps redundancy.
-Dummy of two units on lsb: the d-DAC step is then 2/31 of W0 differentially.
-Bottom-plate drivers scale with unit count, so every bit settles with the same time constant.
-Driver PMOS is LVT with its well on vref: a standard PMOS has 0.15 V of overdrive at ss_cold.
+T {ovecal_cdac_driver: bottom-plate drivers of one DAC side} 0 -560 0 0 0.6 0.6 {}
+T {Drivers scale with the bit's unit count, so every bit settles with the same time constant.
 Pre-inverters on avdd turn b high into a bottom plate at vref.} 0 -500 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=top}
-C {ipin.sym} -300 -270 0 0 {name=p2 lab=dummy}
-C {ipin.sym} -300 -240 0 0 {name=p3 lab=b0}
-C {ipin.sym} -300 -210 0 0 {name=p4 lab=b1}
-C {ipin.sym} -300 -180 0 0 {name=p5 lab=b2}
-C {ipin.sym} -300 -150 0 0 {name=p6 lab=b3}
-C {ipin.sym} -300 -120 0 0 {name=p7 lab=b4}
-C {ipin.sym} -300 -90 0 0 {name=p8 lab=b5}
-C {ipin.sym} -300 -60 0 0 {name=p9 lab=b6}
-C {ipin.sym} -300 -30 0 0 {name=p10 lab=b7}
-C {ipin.sym} -300 0 0 0 {name=p11 lab=b8}
-C {ipin.sym} -300 30 0 0 {name=p12 lab=b9}
-C {ipin.sym} -300 60 0 0 {name=p13 lab=b10}
-C {ipin.sym} -300 90 0 0 {name=p14 lab=b11}
-C {iopin.sym} -300 120 0 0 {name=p15 lab=vref}
-C {iopin.sym} -300 150 0 0 {name=p16 lab=avdd}
-C {iopin.sym} -300 180 0 0 {name=p17 lab=vss}
-T {bridge: 4 x 5 um, 1.25 units} -100 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB model=cap_mim_m3_1 W=4 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 370 0 1 {name=l1 lab=top}
-C {lab_pin.sym} 0 430 0 1 {name=l2 lab=lsb}
-T {dummy: two units, bottom plate from the d-DAC} 200 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CD[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 370 0 1 {name=l3 lab=lsb}
-C {lab_pin.sym} 300 430 0 1 {name=l4 lab=dummy}
-T {wire estimates: top-plate bus over the array, lsb bus} 600 330 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=CWT value=25f}
-C {lab_pin.sym} 600 370 0 1 {name=l5 lab=top}
-C {lab_pin.sym} 600 430 0 1 {name=l6 lab=vss}
-C {capa.sym} 800 400 0 0 {name=CWL value=8f}
-C {lab_pin.sym} 800 370 0 1 {name=l7 lab=lsb}
-C {lab_pin.sym} 800 430 0 1 {name=l8 lab=vss}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=b0}
+C {ipin.sym} -300 -270 0 0 {name=p2 lab=b1}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=b2}
+C {ipin.sym} -300 -210 0 0 {name=p4 lab=b3}
+C {ipin.sym} -300 -180 0 0 {name=p5 lab=b4}
+C {ipin.sym} -300 -150 0 0 {name=p6 lab=b5}
+C {ipin.sym} -300 -120 0 0 {name=p7 lab=b6}
+C {ipin.sym} -300 -90 0 0 {name=p8 lab=b7}
+C {ipin.sym} -300 -60 0 0 {name=p9 lab=b8}
+C {ipin.sym} -300 -30 0 0 {name=p10 lab=b9}
+C {ipin.sym} -300 0 0 0 {name=p11 lab=b10}
+C {ipin.sym} -300 30 0 0 {name=p12 lab=b11}
+C {opin.sym} -300 60 0 0 {name=p13 lab=bot0}
+C {opin.sym} -300 90 0 0 {name=p14 lab=bot1}
+C {opin.sym} -300 120 0 0 {name=p15 lab=bot2}
+C {opin.sym} -300 150 0 0 {name=p16 lab=bot3}
+C {opin.sym} -300 180 0 0 {name=p17 lab=bot4}
+C {opin.sym} -300 210 0 0 {name=p18 lab=bot5}
+C {opin.sym} -300 240 0 0 {name=p19 lab=bot6}
+C {opin.sym} -300 270 0 0 {name=p20 lab=bot7}
+C {opin.sym} -300 300 0 0 {name=p21 lab=bot8}
+C {opin.sym} -300 330 0 0 {name=p22 lab=bot9}
+C {opin.sym} -300 360 0 0 {name=p23 lab=bot10}
+C {opin.sym} -300 390 0 0 {name=p24 lab=bot11}
+C {iopin.sym} -300 420 0 0 {name=p25 lab=vref}
+C {iopin.sym} -300 450 0 0 {name=p26 lab=avdd}
+C {iopin.sym} -300 480 0 0 {name=p27 lab=vss}
 T {bit 0: 1 units; driver 1 um LVT PMOS and 0.5 um NMOS, pre-inverter 0.84/0.42 um} 0 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPA0 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l0a lab=avdd}
@@ -65,9 +55,6 @@ C {lab_pin.sym} 220 670 0 1 {name=l0m lab=bot0}
 C {lab_pin.sym} 180 700 0 0 {name=l0n lab=nb0}
 C {lab_pin.sym} 220 700 0 1 {name=l0o lab=vss}
 C {lab_pin.sym} 220 730 0 1 {name=l0p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 650 0 0 {name=C0[0:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 380 620 0 1 {name=l0q lab=lsb}
-C {lab_pin.sym} 380 680 0 1 {name=l0r lab=bot0}
 T {bit 1: 2 units; driver 2 um LVT PMOS and 1 um NMOS, pre-inverter 0.84/0.42 um} 500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l1a lab=avdd}
@@ -89,9 +76,6 @@ C {lab_pin.sym} 720 670 0 1 {name=l1m lab=bot1}
 C {lab_pin.sym} 680 700 0 0 {name=l1n lab=nb1}
 C {lab_pin.sym} 720 700 0 1 {name=l1o lab=vss}
 C {lab_pin.sym} 720 730 0 1 {name=l1p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 650 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 880 620 0 1 {name=l1q lab=lsb}
-C {lab_pin.sym} 880 680 0 1 {name=l1r lab=bot1}
 T {bit 2: 3 units; driver 3 um LVT PMOS and 1.5 um NMOS, pre-inverter 0.9/0.45 um} 1000 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MPA2 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l2a lab=avdd}
@@ -113,9 +97,6 @@ C {lab_pin.sym} 1220 670 0 1 {name=l2m lab=bot2}
 C {lab_pin.sym} 1180 700 0 0 {name=l2n lab=nb2}
 C {lab_pin.sym} 1220 700 0 1 {name=l2o lab=vss}
 C {lab_pin.sym} 1220 730 0 1 {name=l2p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 650 0 0 {name=C2[2:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 620 0 1 {name=l2q lab=lsb}
-C {lab_pin.sym} 1380 680 0 1 {name=l2r lab=bot2}
 T {bit 3: 6 units; driver 6 um LVT PMOS and 3 um NMOS, pre-inverter 1.8/0.9 um} 1500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPA3 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l3a lab=avdd}
@@ -137,9 +118,6 @@ C {lab_pin.sym} 1720 670 0 1 {name=l3m lab=bot3}
 C {lab_pin.sym} 1680 700 0 0 {name=l3n lab=nb3}
 C {lab_pin.sym} 1720 700 0 1 {name=l3o lab=vss}
 C {lab_pin.sym} 1720 730 0 1 {name=l3p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 650 0 0 {name=C3[5:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1880 620 0 1 {name=l3q lab=lsb}
-C {lab_pin.sym} 1880 680 0 1 {name=l3r lab=bot3}
 T {bit 4: 11 units; driver 11 um LVT PMOS and 5.5 um NMOS, pre-inverter 3.3/1.65 um} 2000 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MPA4 L=0.15 W=3.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l4a lab=avdd}
@@ -161,9 +139,6 @@ C {lab_pin.sym} 2220 670 0 1 {name=l4m lab=bot4}
 C {lab_pin.sym} 2180 700 0 0 {name=l4n lab=nb4}
 C {lab_pin.sym} 2220 700 0 1 {name=l4o lab=vss}
 C {lab_pin.sym} 2220 730 0 1 {name=l4p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 650 0 0 {name=C4[10:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2380 620 0 1 {name=l4q lab=lsb}
-C {lab_pin.sym} 2380 680 0 1 {name=l4r lab=bot4}
 T {bit 5: 20 units; driver 20 um LVT PMOS and 10 um NMOS, pre-inverter 6/3 um} 2500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 600 0 0 {name=MPA5 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 1 {name=l5a lab=avdd}
@@ -185,9 +160,6 @@ C {lab_pin.sym} 2720 670 0 1 {name=l5m lab=bot5}
 C {lab_pin.sym} 2680 700 0 0 {name=l5n lab=nb5}
 C {lab_pin.sym} 2720 700 0 1 {name=l5o lab=vss}
 C {lab_pin.sym} 2720 730 0 1 {name=l5p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 650 0 0 {name=C5[19:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2880 620 0 1 {name=l5q lab=lsb}
-C {lab_pin.sym} 2880 680 0 1 {name=l5r lab=bot5}
 T {bit 6: 1 units; driver 1 um LVT PMOS and 0.5 um NMOS, pre-inverter 0.84/0.42 um} 3000 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 600 0 0 {name=MPA6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l6a lab=avdd}
@@ -209,9 +181,6 @@ C {lab_pin.sym} 3220 670 0 1 {name=l6m lab=bot6}
 C {lab_pin.sym} 3180 700 0 0 {name=l6n lab=nb6}
 C {lab_pin.sym} 3220 700 0 1 {name=l6o lab=vss}
 C {lab_pin.sym} 3220 730 0 1 {name=l6p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 650 0 0 {name=C6[0:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3380 620 0 1 {name=l6q lab=top}
-C {lab_pin.sym} 3380 680 0 1 {name=l6r lab=bot6}
 T {bit 7: 2 units; driver 2 um LVT PMOS and 1 um NMOS, pre-inverter 0.84/0.42 um} 3500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=MPA7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 570 0 1 {name=l7a lab=avdd}
@@ -233,9 +202,6 @@ C {lab_pin.sym} 3720 670 0 1 {name=l7m lab=bot7}
 C {lab_pin.sym} 3680 700 0 0 {name=l7n lab=nb7}
 C {lab_pin.sym} 3720 700 0 1 {name=l7o lab=vss}
 C {lab_pin.sym} 3720 730 0 1 {name=l7p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 650 0 0 {name=C7[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3880 620 0 1 {name=l7q lab=top}
-C {lab_pin.sym} 3880 680 0 1 {name=l7r lab=bot7}
 T {bit 8: 3 units; driver 3 um LVT PMOS and 1.5 um NMOS, pre-inverter 0.9/0.45 um} 4000 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 600 0 0 {name=MPA8 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 570 0 1 {name=l8a lab=avdd}
@@ -257,9 +223,6 @@ C {lab_pin.sym} 4220 670 0 1 {name=l8m lab=bot8}
 C {lab_pin.sym} 4180 700 0 0 {name=l8n lab=nb8}
 C {lab_pin.sym} 4220 700 0 1 {name=l8o lab=vss}
 C {lab_pin.sym} 4220 730 0 1 {name=l8p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4380 650 0 0 {name=C8[2:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4380 620 0 1 {name=l8q lab=top}
-C {lab_pin.sym} 4380 680 0 1 {name=l8r lab=bot8}
 T {bit 9: 6 units; driver 6 um LVT PMOS and 3 um NMOS, pre-inverter 1.8/0.9 um} 4500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 600 0 0 {name=MPA9 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 570 0 1 {name=l9a lab=avdd}
@@ -281,9 +244,6 @@ C {lab_pin.sym} 4720 670 0 1 {name=l9m lab=bot9}
 C {lab_pin.sym} 4680 700 0 0 {name=l9n lab=nb9}
 C {lab_pin.sym} 4720 700 0 1 {name=l9o lab=vss}
 C {lab_pin.sym} 4720 730 0 1 {name=l9p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4880 650 0 0 {name=C9[5:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4880 620 0 1 {name=l9q lab=top}
-C {lab_pin.sym} 4880 680 0 1 {name=l9r lab=bot9}
 T {bit 10: 11 units; driver 11 um LVT PMOS and 5.5 um NMOS, pre-inverter 3.3/1.65 um} 5000 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 600 0 0 {name=MPA10 L=0.15 W=3.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 570 0 1 {name=l10a lab=avdd}
@@ -305,9 +265,6 @@ C {lab_pin.sym} 5220 670 0 1 {name=l10m lab=bot10}
 C {lab_pin.sym} 5180 700 0 0 {name=l10n lab=nb10}
 C {lab_pin.sym} 5220 700 0 1 {name=l10o lab=vss}
 C {lab_pin.sym} 5220 730 0 1 {name=l10p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5380 650 0 0 {name=C10[10:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5380 620 0 1 {name=l10q lab=top}
-C {lab_pin.sym} 5380 680 0 1 {name=l10r lab=bot10}
 T {bit 11: 20 units; driver 20 um LVT PMOS and 10 um NMOS, pre-inverter 6/3 um} 5500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 600 0 0 {name=MPA11 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5520 570 0 1 {name=l11a lab=avdd}
@@ -329,6 +286,3 @@ C {lab_pin.sym} 5720 670 0 1 {name=l11m lab=bot11}
 C {lab_pin.sym} 5680 700 0 0 {name=l11n lab=nb11}
 C {lab_pin.sym} 5720 700 0 1 {name=l11o lab=vss}
 C {lab_pin.sym} 5720 730 0 1 {name=l11p lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5880 650 0 0 {name=C11[19:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5880 620 0 1 {name=l11q lab=top}
-C {lab_pin.sym} 5880 680 0 1 {name=l11r lab=bot11}
