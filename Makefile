@@ -5,7 +5,7 @@ CELLS := ovecal_bootsw ovecal_cdac_array ovecal_cdac_driver ovecal_comparator ov
 
 .PHONY: all netlists
 
-all: netlists cosim model
+all: netlists cosim model layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -26,6 +26,17 @@ build/cosim/ovecal_ctrl_cosim.so: rtl/ovecal_ctrl.sv spice/ovecal_ctrl_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -sv --top-module ovecal_ctrl_cosim -GREPEATS=1 ovecal_ctrl_cosim.v ovecal_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	@grep -o 'VL_[A-Z0-9]*(&[a-z]*' build/cosim/ovecal_ctrl_cosim_obj_dir/Vlng.h | sed 's/.*&//' | tr '\n' ' ' | grep -qx 'in control status ' || { echo "the library's port order is not in control status"; rm -f $@; exit 1; }
+
+# capacitor array layout, drawn by Magic in batch
+.PHONY: layout
+layout: build/layout/ovecal_cdac_array.gds
+
+build/layout/ovecal_cdac_array.gds: layout/ovecal_cdac_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/ovecal_cdac_array.mag
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ovecal_cdac_array.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep -E '^ovecal_cdac_array: ' build/layout/magic.log || { cat build/layout/magic.log; echo "magic did not finish the layout"; rm -f $@; exit 1; }
+	@test -f $@ || { echo "magic wrote no GDS"; exit 1; }
 
 # tests: Python package, controller testbench, then the sign-off run
 .PHONY: test sine clean

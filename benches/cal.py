@@ -25,7 +25,7 @@ FIRST_CONVERSION = wholechip.FIRST_CONVERSION
 BITS = [f"b{i}_d" for i in range(12)]
 CODES = [f"dd{i}_d" for i in range(5)]
 PROBES = ["top_p", "top_n", "sample", "cmp_b"] + BITS + CODES
-OUTPUTS = ["done"] + wholechip.RAW + wholechip.CODE
+OUTPUTS = ["done", "cal_busy", "cal_fault"] + wholechip.RAW + wholechip.CODE + wholechip.NOMINAL
 
 
 class Search:
@@ -254,6 +254,7 @@ def report_mct(time, values, vdd, drawn):
     bit_weights = drawn["bits"] / drawn["step"]
     w0_steps = bit_weights[0]
     worst = 0.0
+    worst_any = 0.0
     for bit in range(12):
         step = read_step(time, values, vdd, instants[4 + bit], bit)
         expected = [1 if i == bit else 0 for i in range(12)]
@@ -266,9 +267,24 @@ def report_mct(time, values, vdd, drawn):
         print(f"MCT({bit}): mirror {step['mirror']}, z {''.join(map(str, reversed(step['z'][:bit])))}, "
               f"search {step['beta']}, measured {measured:.2f}, netlist {reference:.2f} steps, error {error:+.3f} W0",
               flush=True)
+        worst_any = max(worst_any, abs(error))
         if bit in CHECKED_BITS:
             worst = max(worst, abs(error))
+    print(f"mct_error_all_w0 = {worst_any:.4f}")
     print(f"mct_error_w0 = {worst:.4f}")
+    report_nominal(time, values, vdd)
+
+
+def report_nominal(time, values, vdd):
+    """Bits that the controller left at their nominal weights, read from its cal_nominal lines."""
+    ends = wholechip.edges(time, values["cal_busy"], vdd / 2, rising=False)
+    if len(ends) != 1:
+        raise wholechip.BenchError(f"cal_busy fell {len(ends)} times in the run")
+    when = ends[0] + 2 * PERIOD
+    flags = [int(wholechip.at(time, values[name], when) > vdd / 2) for name in wholechip.NOMINAL]
+    fault = int(wholechip.at(time, values["cal_fault"], when) > vdd / 2)
+    print(f"bits at nominal weight: {[bit for bit in range(12) if flags[bit]]}, cal_fault {fault}", flush=True)
+    print(f"nominal_bits = {sum(flags)}")
 
 
 def report_supply(output, time, values, vdd, vref, drawn, conversions):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dc_codes: six DC inputs through the whole circuit, calibrated with the netlist's weights."""
+"""dc_codes: six DC inputs through the whole circuit, judged on the controller's calibrated codes."""
 
 import sys
 import time as clock
@@ -59,8 +59,8 @@ wrdata dc_codes.txt {saves}
         raise wholechip.BenchError(f"only {len(found)} conversions finished, {2 * len(levels)} expected")
     scale, _ = wholechip.volts_per_weight(time, values, found[0], bit_weights, vref)
 
-    # take the second conversion of each level
-    errors, controller_errors = [], []
+    # take the second conversion of each level; the netlist-weighted code is a diagnostic
+    errors, netlist_errors = [], []
     for n, level in enumerate(levels):
         conversion = found[2 * n + 1]
         ideal = min(max(round(511.5 + 1023.0 * level / (scale * total)), 0), 1023)
@@ -68,14 +68,14 @@ wrdata dc_codes.txt {saves}
         weighted = (float(numpy.dot(raw, bit_weights)) - sum(bit_weights[i] for i in wholechip.SAMPLE_BITS)
                     + bit_weights[0] / 2)
         code = min(max(round(511.5 + 1023.0 * weighted / total), 0), 1023)
-        errors.append(code - ideal)
-        controller_errors.append(conversion["code"] - ideal)
+        netlist_errors.append(code - ideal)
+        errors.append(conversion["code"] - ideal)
         print(f"input {level * 1e3:8.2f} mV: ideal {ideal:5d}, netlist weights {code:5d}, "
               f"controller {conversion['code']:5d}", flush=True)
 
     print(f"volts_per_weight = {scale:.6g}")
+    print(f"netlist_error_lsb = {max(abs(e) for e in netlist_errors):.3f}")
     print(f"error_lsb = {max(abs(e) for e in errors):.3f}")
-    print(f"controller_error_lsb = {max(abs(e) for e in controller_errors):.3f}")
 
 
 if __name__ == "__main__":

@@ -137,8 +137,14 @@ def nominal(bit):
     return UNITS[bit % 6] * (UNIT_LSB if bit < 6 else UNIT_MSB)
 
 
-def sample_code(bit):
-    return 0 if bit < 2 else 16
+def sample_code(bit, offset):
+    """The controller's d-DAC sample code: bits 0 and 1 follow the offset's magnitude, rounded."""
+    magnitude = abs(offset)
+    if bit == 0:
+        return min((magnitude + 8) >> 4, 31)
+    if bit == 1:
+        return 0 if magnitude < 112 else min((magnitude - 112) >> 4, 31)
+    return 16
 
 
 def mim_corner(header):
@@ -187,7 +193,11 @@ def dac_groups(cells_path, corner):
             plate = (nodes & {"top", "lsb"}).pop()
             bit = bottoms[(nodes - {"top", "lsb"}).pop()]
             if (plate == "lsb") != (bit < 6):
-                raise wholechip.BenchError(f"{name} joins bit {bit} to the {plate} node")
+                # an extracted wire coupling into the other section's node counts as load there
+                if mim:
+                    raise wholechip.BenchError(f"{name} joins bit {bit} to the {plate} node")
+                groups[plate] += farads
+                continue
             groups["bit"][bit].append(entry)
         elif "top" in nodes or "lsb" in nodes:
             plate = "top" if "top" in nodes else "lsb"
@@ -271,6 +281,7 @@ def read_calibration(path):
     patterns = {
         "frame": re.compile(r"frame ([0-9]+) ([0-9]+) ([01]) ([01]{12}) ([01]{5})"),
         "value": re.compile(r"(clocks|offset|cal_fault|scale) (-?[0-9]+)"),
+        "flags": re.compile(r"cal_nominal ([01]{12})"),
         "weight": re.compile(r"weight ([0-9]+) ([0-9]+)"),
     }
     ended = False
@@ -284,6 +295,8 @@ def read_calibration(path):
             frames.append((int(kind), int(target), int(mirror), [int(c) for c in reversed(bits)], int(search, 2)))
         elif match := patterns["value"].fullmatch(line):
             stored[match.group(1)] = int(match.group(2))
+        elif match := patterns["flags"].fullmatch(line):
+            stored["cal_nominal"] = [int(c) for c in reversed(match.group(1))]
         elif match := patterns["weight"].fullmatch(line):
             stored.setdefault("weights", {})[int(match.group(1))] = int(match.group(2))
         else:
@@ -323,9 +336,9 @@ def calibrate(frames, nominal_lsb=False):
         if kind != KIND_MCT or target != step - 1:
             raise RecordError(f"calibration step {step} is kind {kind} of bit {target}")
         total = sum(sum(weight[j] for j in range(target) if bits[j]) + 16 * search for *_, bits, search in block)
-        searches = sum(search for *_, search in block)
-        measured = ((total + REPEATS // 2) >> 4) + 8 - 16 * sample_code(target) + (-offset if mirror else offset)
-        if searches < REPEATS or searches > 30 * REPEATS or measured <= 0:
+        edge = sum(search in (0, 31) for *_, search in block) >= max(1, REPEATS // 4)
+        measured = ((total + REPEATS // 2) >> 4) + 8 - 16 * sample_code(target, offset) + (-offset if mirror else offset)
+        if edge or measured <= 0:
             weight[target] = nominal(target)
             fault |= target >= 6
             outside.append(target)
@@ -359,6 +372,10 @@ def evaluate(records_folder, index):
     if (offset, weight, int(fault), scale) != (stored["offset"], [stored["weights"][bit] for bit in range(12)],
                                                stored["cal_fault"], stored["scale"]):
         raise RecordError(f"instance {index}: the calibration record disagrees with its frames")
+    if "cal_nominal" not in stored:
+        raise RecordError(f"instance {index}: the calibration record has no cal_nominal")
+    if stored["cal_nominal"] != [int(bit in outside) for bit in range(12)]:
+        raise RecordError(f"instance {index}: cal_nominal disagrees with the out-of-range MCTs of its frames")
     if not numpy.array_equal(codes_of(raw, offset, weight, scale), codes):
         raise RecordError(f"instance {index}: codes disagree with their raw decisions")
 

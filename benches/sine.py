@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""sine: 32 coherent conversions of a near-Nyquist sine through the whole circuit."""
+"""sine: 32 coherent conversions of a near-Nyquist sine through the whole circuit, on the controller's codes."""
 
 import math
 import sys
@@ -63,14 +63,14 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
     level = 20 * math.log10(amplitude / (total * scale / 2))
     print(f"volts per weight {scale:.6g} (estimate {estimate:.6g}), tone at {level:.2f} dBFS", flush=True)
 
-    # codes from the netlist's weights
+    # codes from the netlist's weights, a diagnostic beside the controller's own
     sampled = sum(bit_weights[i] for i in wholechip.SAMPLE_BITS)
     codes = []
     for conversion in found:
         weighted = float(numpy.dot(numpy.array(conversion["raw"], dtype=float), bit_weights)) - sampled + bit_weights[0] / 2
         codes.append(min(max(round(511.5 + 1023.0 * weighted / total), 0), 1023))
-    sndr = spectrum.sndr_db(numpy.array(codes, dtype=float), signal_bin=CYCLES)
-    controller = spectrum.sndr_db(numpy.array([c["code"] for c in found], dtype=float), signal_bin=CYCLES)
+    netlist_sndr = spectrum.sndr_db(numpy.array(codes, dtype=float), signal_bin=CYCLES)
+    sndr = spectrum.sndr_db(numpy.array([c["code"] for c in found], dtype=float), signal_bin=CYCLES)
 
     # analog power over the conversions: avdd and vref, controller and its buffers excluded
     supply_time, supply = wholechip.read_columns(run_folder / "sine_supply.txt", ["avdd", "vref"])
@@ -79,8 +79,9 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
     energy = (vdd * numpy.trapezoid(-supply["avdd"][window], span) + vref * numpy.trapezoid(-supply["vref"][window], span))
     power = energy / (span[-1] - span[0])
 
-    print(f"codes: {codes}")
-    print(f"controller_sndr_db = {controller:.2f}")
+    print(f"controller codes: {[c['code'] for c in found]}")
+    print(f"netlist-weighted codes: {codes}")
+    print(f"netlist_sndr_db = {netlist_sndr:.2f}")
     print(f"sim_rate_us_per_minute = {stop * 1e6 / minutes:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"power_uw = {power * 1e6:.2f}")

@@ -22,6 +22,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_h
 SAMPLE_BITS = (11, 7, 2)
 RAW = [f"raw{i}" for i in range(12)]
 CODE = [f"code{i}" for i in range(10)]
+NOMINAL = [f"cal_nominal{i}" for i in range(12)]
 
 
 class BenchError(RuntimeError):
@@ -103,8 +104,9 @@ rstart start_source start 1k
 
 
 def instance():
-    outputs = " ".join(RAW + CODE + ["done", "cal_busy", "cal_fault"])
-    loads = "\n".join(f"cl_{name} {name} 0 5f" for name in RAW + CODE + ["done", "cal_busy", "cal_fault"])
+    names = RAW + CODE + ["done", "cal_busy", "cal_fault"] + NOMINAL
+    outputs = " ".join(names)
+    loads = "\n".join(f"cl_{name} {name} 0 5f" for name in names)
     # The top plates and the bridge node have no DC path, so rshunt gives the operating point
     # one (1.7 s with the array). The comparator's SR latch starts set, because a latch left
     # metastable by the operating point holds the controller's input at mid-rail and stalls

@@ -20,6 +20,7 @@ module ovecal_model;
   logic [11:0] b, raw;
   logic [4:0] dd;
   logic [9:0] code;
+  logic [11:0] cal_nominal;
 
   ovecal_ctrl #(.REPEATS(16)) dut (.*);
 
@@ -276,6 +277,7 @@ module ovecal_model;
       for (int bit_index = 0; bit_index < 12; bit_index++)
         $fwrite(calibration_record, "weight %0d %0d\n", bit_index, dut.weight[bit_index]);
       $fwrite(calibration_record, "cal_fault %0d\n", cal_fault);
+      $fwrite(calibration_record, "cal_nominal %b\n", cal_nominal);
       $fwrite(calibration_record, "scale %0d\n", dut.scale);
 
       // convert the sine and then the ramp

@@ -17,14 +17,18 @@ module ovecal_ctrl #(
   output logic [9:0]  code,
   output logic        done,
   output logic        cal_busy,
-  output logic        cal_fault
+  output logic        cal_fault,
+  output logic [11:0] cal_nominal
 );
 
   localparam int LOG_REPEATS = $clog2(REPEATS);
   localparam int W = 24;
   localparam int FRACTION = 25;
   localparam int DISCARD_FRAMES = 2;
+  localparam int CLIP_LIMIT = (REPEATS >= 4) ? REPEATS / 4 : 1;
   localparam logic [11:0] SAMPLE_PATTERN = 12'b1000_1000_0100;
+  localparam logic [4:0] MCT_CODE = 5'd16;
+  localparam logic [4:0] TRIAL_CODE = 5'd8;
 
   // Weights and the offset are held in sixteenths of the d-DAC step.
   localparam logic [W-1:0] UNIT_LSB = 24'd248;
@@ -57,10 +61,8 @@ module ovecal_ctrl #(
       if (4'(j) < index) nominal_below = nominal_below + nominal(4'(j));
   endfunction
 
-  // Bits 0 and 1 have no redundancy below them, so their MCTs sample at d-DAC code 0,
-  // which centres the residue in the search.
-  function automatic logic [4:0] sample_code(input logic [3:0] index);
-    sample_code = (index < 4'd2) ? 5'd0 : 5'd16;
+  function automatic logic [4:0] code_limit(input logic [W+4:0] sixteenths);
+    code_limit = (sixteenths > 29'd496) ? 5'd31 : 5'(sixteenths >> 4);
   endfunction
 
   // Frame state
@@ -80,10 +82,12 @@ module ovecal_ctrl #(
   logic [1:0]  discard_count;
   logic signed [W+4:0] frame_sum;
   logic signed [W+4:0] repeat_sum;
-  logic [9:0]  search_sum;
+  logic [4:0]  edge_count;
   logic [W-1:0] weight [12];
   logic signed [W+4:0] offset;
   logic [11:0] out_of_range;
+  logic [4:0]  low_code [2];
+  logic        low_mirror;
   logic [W+4:0] weight_total;
   kind_t       last_kind;
   logic [3:0]  last_target;
@@ -104,6 +108,7 @@ module ovecal_ctrl #(
   assign clk_cmp = cmp_toggle_fall ^ cmp_toggle_rise;
   assign sample = sample_fall;
   assign cal_busy = (cal_state != CAL_DONE);
+  assign cal_nominal = out_of_range;
   assign cal_fault = |out_of_range[11:6];
 
   // Slot decoding
@@ -187,17 +192,43 @@ module ovecal_ctrl #(
     endcase
   end
 
-  // Mirror choice from the residue that nominal weights predict
+  // Sample codes of bits 0 and 1 from the measured offset
+  // Bits 0 and 1 have no redundancy below them, so their sample code takes up the offset, and the
+  // mirror turns a negative offset positive. Bit 1's code puts its z0 trial at threshold, because a
+  // wrong z0 from 7.5 steps away would end the search at code 31. Its residue is then near 8 or 23.5.
+  logic [W+4:0] offset_magnitude;
+
+  assign offset_magnitude = offset[W+4] ? 29'(-offset) : 29'(offset);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_code[0] <= '0;
+      low_code[1] <= '0;
+      low_mirror <= 1'b0;
+    end else if (cal_state == CAL_GAP) begin
+      low_code[0] <= code_limit(offset_magnitude + 29'd8);
+      low_code[1] <= (offset_magnitude < 29'd112) ? 5'd0 : code_limit(offset_magnitude - 29'd112);
+      low_mirror <= offset[W+4];
+    end
+  end
+
+  logic [4:0] next_sample_code;
+  logic [4:0] last_sample_code;
+
+  assign next_sample_code = (next_target < 4'd2) ? low_code[next_target[0]] : MCT_CODE;
+  assign last_sample_code = (last_target < 4'd2) ? low_code[last_target[0]] : MCT_CODE;
+
+  // Mirror choice of bits 2 to 11 from the residue that nominal weights predict
   logic signed [W+4:0] residue_base;
   logic signed [W+4:0] residue_normal;
   logic signed [W+4:0] residue_limit;
 
-  assign residue_base = $signed({5'b0, nominal(next_target)}) + $signed(29'(16 * int'(sample_code(next_target))))
-                      - $signed(29'd128);
+  assign residue_base = $signed({5'b0, nominal(next_target)}) + $signed(29'(16 * (int'(MCT_CODE) - int'(TRIAL_CODE))));
   assign residue_normal = residue_base - offset;
   assign residue_limit = $signed({5'b0, nominal_below(next_target)}) + $signed(29'd352);
   assign next_mirror = (next_kind == KIND_MCT)
-                     && (residue_normal < -$signed(29'd112) || residue_normal > residue_limit);
+                     && ((next_target < 4'd2) ? low_mirror
+                         : (residue_normal < -$signed(29'd112) || residue_normal > residue_limit));
 
   // Frame sequencer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -213,7 +244,7 @@ module ovecal_ctrl #(
       search <= 5'd16;
       frame_sum <= '0;
       repeat_sum <= '0;
-      search_sum <= '0;
+      edge_count <= '0;
       repeat_count <= '0;
       discard_count <= '0;
       cal_state <= CAL_DISCARD;
@@ -235,7 +266,7 @@ module ovecal_ctrl #(
         finalize <= step_done;
         if (calibrating) begin
           repeat_sum <= ((repeat_count == '0) ? '0 : repeat_sum) + frame_total;
-          search_sum <= ((repeat_count == '0) ? '0 : search_sum) + 10'(search_final);
+          edge_count <= ((repeat_count == '0) ? 5'd0 : edge_count) + {4'd0, (&search_final) | ~(|search_final)};
           repeat_count <= step_done ? '0 : repeat_count + 5'd1;
         end
         if (kind == KIND_DISCARD && cal_state == CAL_DISCARD) discard_count <= discard_count + 2'd1;
@@ -260,7 +291,7 @@ module ovecal_ctrl #(
           KIND_MCT: begin
             frame_length <= 5'd11 + {1'b0, next_target};
             bits <= 12'd1 << next_target;
-            search <= sample_code(next_target);
+            search <= next_sample_code;
             slots <= next_target;
             top_bit <= next_target - 4'd1;
           end
@@ -293,7 +324,7 @@ module ovecal_ctrl #(
         end else if (calibrating && phase == 5'd5) begin
           if (kind == KIND_MCT) bits[target] <= 1'b0;
           if (slots != '0) bits[top_bit] <= 1'b1;
-          search <= (slots == '0) ? 5'd16 : 5'd8;
+          search <= (slots == '0) ? 5'd16 : TRIAL_CODE;
         end else if (in_trials) begin
           if (slot + 4'd1 < slots) bits[slot_bit - 4'd1] <= 1'b1;
           else if (slot + 4'd1 == slots) search <= 5'd16;
@@ -304,14 +335,17 @@ module ovecal_ctrl #(
   end
 
   // Weights, offset and range flags of a finished step
+  // A search that ends at code 0 or 31 was clipped. A bit is out of range once a quarter of its
+  // repeats (at least one) were clipped, because a clipped mean is biased toward the window. Noise
+  // alone clips an occasional repeat of a centred search, which must not raise cal_fault.
   logic signed [W+4:0] repeat_mean;
   logic signed [W+4:0] measured;
-  logic        search_outside;
+  logic        clipped;
 
   assign repeat_mean = (repeat_sum + $signed(29'(REPEATS / 2))) >>> LOG_REPEATS;
-  assign measured = repeat_mean + $signed(29'd8) - $signed(29'(16 * int'(sample_code(last_target))))
+  assign measured = repeat_mean + $signed(29'd8) - $signed({20'b0, last_sample_code, 4'b0})
                   + (last_mirror ? -offset : offset);
-  assign search_outside = (search_sum < 10'(REPEATS)) || (search_sum > 10'(30 * REPEATS));
+  assign clipped = edge_count >= 5'(CLIP_LIMIT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -322,7 +356,7 @@ module ovecal_ctrl #(
     end else if (finalize) begin
       if (last_kind == KIND_OFFSET) begin
         offset <= $signed({5'b0, nominal(4'd5)}) + $signed(29'd248) - repeat_mean;
-      end else if (search_outside || measured <= 0) begin
+      end else if (clipped || measured <= 0) begin
         out_of_range[last_target] <= 1'b1;
         weight[last_target] <= nominal(last_target);
         weight_total <= weight_total + {5'b0, nominal(last_target)};

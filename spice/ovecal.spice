@@ -4,6 +4,7 @@
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + done cal_busy cal_fault
++ cal_nominal0 cal_nominal1 cal_nominal2 cal_nominal3 cal_nominal4 cal_nominal5 cal_nominal6 cal_nominal7 cal_nominal8 cal_nominal9 cal_nominal10 cal_nominal11
 
 * analog core
 xcore avdd dvdd vss vref vinp vinn sample_d seq_d clk_cmp_d
@@ -20,18 +21,21 @@ actrl_in [clk_b rst_b start_b cmp_b] [clk_q rst_q start_q cmp_q] ovecal_to_logic
 actrl [clk_q rst_q start_q cmp_q]
 + [sample_q seq_q clk_cmp_q b0_q b1_q b2_q b3_q b4_q b5_q b6_q b7_q b8_q b9_q b10_q b11_q
 + dd0_q dd1_q dd2_q dd3_q dd4_q dd_en_q done_q cal_busy_q cal_fault_q
-+ spare_c0 spare_c1 spare_c2 spare_c3 spare_c4 spare_c5 spare_c6 spare_c7
++ cal_nominal0_q cal_nominal1_q cal_nominal2_q cal_nominal3_q cal_nominal4_q cal_nominal5_q cal_nominal6_q cal_nominal7_q
 + raw0_q raw1_q raw2_q raw3_q raw4_q raw5_q raw6_q raw7_q raw8_q raw9_q raw10_q raw11_q
 + code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code8_q code9_q
-+ spare_s0 spare_s1 spare_s2 spare_s3 spare_s4 spare_s5 spare_s6 spare_s7 spare_s8 spare_s9] ovecal_controller
++ cal_nominal8_q cal_nominal9_q cal_nominal10_q cal_nominal11_q
++ spare_s0 spare_s1 spare_s2 spare_s3 spare_s4 spare_s5] ovecal_controller
 actrl_out [sample_q seq_q clk_cmp_q b0_q b1_q b2_q b3_q b4_q b5_q b6_q b7_q b8_q b9_q b10_q b11_q
 + dd0_q dd1_q dd2_q dd3_q dd4_q dd_en_q done_q cal_busy_q cal_fault_q
 + raw0_q raw1_q raw2_q raw3_q raw4_q raw5_q raw6_q raw7_q raw8_q raw9_q raw10_q raw11_q
-+ code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code8_q code9_q]
++ code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code8_q code9_q
++ cal_nominal0_q cal_nominal1_q cal_nominal2_q cal_nominal3_q cal_nominal4_q cal_nominal5_q cal_nominal6_q cal_nominal7_q cal_nominal8_q cal_nominal9_q cal_nominal10_q cal_nominal11_q]
 + [sample_d seq_d clk_cmp_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d b8_d b9_d b10_d b11_d
 + dd0_d dd1_d dd2_d dd3_d dd4_d dd_en_d done cal_busy cal_fault
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9] ovecal_from_logic
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ cal_nominal0 cal_nominal1 cal_nominal2 cal_nominal3 cal_nominal4 cal_nominal5 cal_nominal6 cal_nominal7 cal_nominal8 cal_nominal9 cal_nominal10 cal_nominal11] ovecal_from_logic
 
 * The controller runs as a Verilator library that vlnggen builds from the RTL (make cosim).
 .model ovecal_controller d_cosim simulation="$ROOT/build/cosim/ovecal_ctrl_cosim.so"

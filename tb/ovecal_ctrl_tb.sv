@@ -9,8 +9,11 @@ module ovecal_ctrl_tb;
   parameter real MISMATCH = 0.0;
   parameter int SEED = 1;
   parameter real NOISE = 0.0;
+  parameter real STRETCH = 0.0;
+  parameter bit FAULT = 1'b0;
 
   localparam real PERIOD = 12500.0;
+  localparam real TOLERANCE = 1.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -20,6 +23,7 @@ module ovecal_ctrl_tb;
   logic [11:0] b, raw;
   logic [4:0] dd;
   logic [9:0] code;
+  logic [11:0] cal_nominal;
 
   ovecal_ctrl #(.REPEATS(REPEATS)) dut (.*);
 
@@ -52,6 +56,7 @@ module ovecal_ctrl_tb;
       msb_unit = 15.5 * 37.0 * 1.02;
       weight[i] = units[i % 6] * (i < 6 ? lsb_unit : msb_unit) * (1.0 + MISMATCH * gauss);
     end
+    weight[11] *= 1.0 + STRETCH;
   end
 
   // Charge conservation on the top plates
@@ -109,12 +114,74 @@ module ovecal_ctrl_tb;
 
   // Unknown outputs after reset
   task automatic check_known(input string where);
-    logic [45:0] outputs;
+    logic [57:0] outputs;
     checks++;
-    outputs = {sample, seq, clk_cmp, b, dd, dd_en, raw, code, done, cal_busy, cal_fault};
+    outputs = {sample, seq, clk_cmp, b, dd, dd_en, raw, code, done, cal_busy, cal_fault, cal_nominal};
     if ((^outputs) === 1'bx) begin
-      $display("FAIL: unknown output %s: %b %b %b %b %b %b %b %b %b %b %b", where, sample, seq, clk_cmp, b, dd, dd_en, raw, code, done, cal_busy, cal_fault);
+      $display("FAIL: unknown output %s: %b %b %b %b %b %b %b %b %b %b %b %b", where, sample, seq, clk_cmp, b, dd, dd_en, raw, code,
+               done, cal_busy, cal_fault, cal_nominal);
       failures++;
+    end
+  endtask
+
+  // MCT searches that end at d-DAC code 0 or 31, seen on the DAC lines
+  // The last trial's code with its lowest bit replaced by the comparator's output is the code
+  // that the search ends at, in either pattern polarity.
+  logic [4:0] trial_code;
+  logic trial_decision;
+  logic [4:0] search_end;
+  logic [11:0] saturated = '0;
+  logic [11:0] clipped;
+  // a quarter of the repeats, at least one
+  localparam int CLIP_LIMIT = (REPEATS >= 4) ? REPEATS / 4 : 1;
+  integer saturated_count [12];
+  integer mct_searches = 0;
+
+  initial foreach (saturated_count[i]) saturated_count[i] = 0;
+
+  always @(posedge clk_cmp) begin
+    #1;
+    trial_code = dd;
+    trial_decision = cmp;
+  end
+
+  always @(posedge clk) begin
+    if (rst_n && dut.frame_end && dut.kind == dut.KIND_MCT) begin
+      search_end = {trial_code[4:1], trial_decision};
+      mct_searches++;
+      if (search_end == 5'd0 || search_end == 5'd31) begin
+        saturated[dut.target] <= 1'b1;
+        saturated_count[dut.target]++;
+      end
+    end
+  end
+
+  // Stored weights against the true ones, in LSB of the calibrated code
+  task automatic check_weights();
+    real stored_total = 0.0;
+    real true_total = 0.0;
+    real stored_lsb, true_lsb, nominal_weight, error;
+    for (int i = 0; i < 12; i++) begin
+      stored_total += dut.weight[i] / 16.0;
+      true_total += weight[i];
+    end
+    stored_lsb = 1023.0 / (stored_total - 32.0 * dut.weight[0] / 16.0);
+    true_lsb = 1023.0 / (true_total - 32.0 * weight[0]);
+    for (int i = 0; i < 12; i++) begin
+      nominal_weight = units[i % 6] * (i < 6 ? 15.5 : 15.5 * 37.0);
+      if (cal_nominal[i] || !FAULT) checks++;
+      if (cal_nominal[i]) begin
+        if (dut.weight[i] / 16.0 != nominal_weight) begin
+          $display("FAIL: bit %0d is flagged but stores %0.2f, not its nominal %0.2f", i, dut.weight[i] / 16.0, nominal_weight);
+          failures++;
+        end
+      end else if (!FAULT) begin
+        error = dut.weight[i] / 16.0 * stored_lsb - weight[i] * true_lsb;
+        if (error > TOLERANCE || error < -TOLERANCE) begin
+          $display("FAIL: bit %0d is not flagged and its weight is %0.2f LSB off", i, error);
+          failures++;
+        end
+      end
     end
   endtask
 
@@ -170,14 +237,36 @@ module ovecal_ctrl_tb;
       end
     join_any
     wait (!cal_busy);
-    checks++;
-    $display("calibration ended at cycle %0d, cal_fault=%b, offset register %0d", cycle, cal_fault, dut.offset);
+    $display("calibration ended at cycle %0d, cal_fault=%b, cal_nominal=%b, offset register %0d", cycle, cal_fault, cal_nominal,
+             dut.offset);
     for (int i = 0; i < 12; i++)
-      $display("  bit %0d: true weight %0.2f, stored %0.2f", i, weight[i], dut.weight[i] / 16.0);
-    if (cal_fault) begin
-      $display("FAIL: cal_fault raised");
+      $display("  bit %0d: true weight %0.2f, stored %0.2f, %0d of %0d searches at code 0 or 31", i, weight[i], dut.weight[i] / 16.0,
+               saturated_count[i], REPEATS);
+
+    // check the range flags and the weights
+    checks++;
+    if (cal_fault !== FAULT) begin
+      $display("FAIL: cal_fault is %b, expected %b", cal_fault, FAULT);
       failures++;
     end
+    checks++;
+    if (cal_fault !== |cal_nominal[11:6]) begin
+      $display("FAIL: cal_fault is %b while cal_nominal is %b", cal_fault, cal_nominal);
+      failures++;
+    end
+    checks++;
+    for (int i = 0; i < 12; i++) clipped[i] = saturated_count[i] >= CLIP_LIMIT;
+    if (cal_nominal !== clipped) begin
+      $display("FAIL: cal_nominal is %b, expected %b from the searches seen", cal_nominal, clipped);
+      failures++;
+    end
+    checks++;
+    if (mct_searches != 12 * REPEATS) begin
+      $display("FAIL: %0d MCT searches seen, %0d expected", mct_searches, 12 * REPEATS);
+      failures++;
+    end
+    check_weights();
+    if (FAULT) $display("weights and codes are not checked against the true weights in a case that expects cal_fault");
 
     // Conversions of DC inputs
     foreach (inputs[n]) begin
@@ -187,8 +276,8 @@ module ovecal_ctrl_tb;
       #1;
       expected = ideal(vin);
       got = code;
-      checks++;
-      if (got - expected > 1 || expected - got > 1) begin
+      if (!FAULT) checks++;
+      if (!FAULT && (got - expected > TOLERANCE || expected - got > TOLERANCE)) begin
         $display("FAIL: input %0.3f of half full scale gave code %0d, ideal %0d", inputs[n], got, expected);
         failures++;
       end else begin
@@ -197,8 +286,8 @@ module ovecal_ctrl_tb;
     end
     vin = -1.02 * full_scale() / 2.0;
     repeat (3) @(posedge done);
-    #1 checks++;
-    if (code != 0) begin
+    #1 if (!FAULT) checks++;
+    if (!FAULT && code != 0) begin
       $display("FAIL: -1.02 of half full scale gave code %0d, expected 0", code);
       failures++;
     end

@@ -124,20 +124,7 @@ C {lab_pin.sym} 2400 930 0 1 {name=l54 lab=botn10}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 900 0 0 {name=CN11[19:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 870 0 1 {name=l55 lab=top_n}
 C {lab_pin.sym} 2600 930 0 1 {name=l56 lab=botn11}
-T {edge dummies} 0 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CE[59:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {edge dummies: one ring of 58 units around the 16 x 11 units of both sides, both plates on vss} 0 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CE[57:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 0 1430 0 1 {name=l58 lab=vss}
-T {wire estimates until the array is drawn: top-plate bus over the array, lsb bus} 0 1600 0 0 0.25 0.25 {}
-C {capa.sym} 0 1700 0 0 {name=CWTP value=25f}
-C {lab_pin.sym} 0 1670 0 1 {name=lw1 lab=top_p}
-C {lab_pin.sym} 0 1730 0 1 {name=lw2 lab=vss}
-C {capa.sym} 200 1700 0 0 {name=CWTN value=25f}
-C {lab_pin.sym} 200 1670 0 1 {name=lw3 lab=top_n}
-C {lab_pin.sym} 200 1730 0 1 {name=lw4 lab=vss}
-C {capa.sym} 400 1700 0 0 {name=CWLP value=8f}
-C {lab_pin.sym} 400 1670 0 1 {name=lw5 lab=lsb_p}
-C {lab_pin.sym} 400 1730 0 1 {name=lw6 lab=vss}
-C {capa.sym} 600 1700 0 0 {name=CWLN value=8f}
-C {lab_pin.sym} 600 1670 0 1 {name=lw7 lab=lsb_n}
-C {lab_pin.sym} 600 1730 0 1 {name=lw8 lab=vss}
