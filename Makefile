@@ -64,3 +64,10 @@ model: build/model/ovecal_model
 build/model/ovecal_model: model/ovecal_model.sv rtl/ovecal_ctrl.sv
 	@mkdir -p build/model
 	verilator --binary --timing -O3 -j 2 --top-module ovecal_model -Mdir build/model -o ovecal_model model/ovecal_model.sv rtl/ovecal_ctrl.sv > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+# block benches at the crossings of the supply and temperature ranges, outside CI
+.PHONY: crossings
+crossings: all
+	@mkdir -p build
+	signoff run crossings/ovecal_crossings.toml -j 2 2>&1 | tee build/crossings.log
+	@tail -n 1 build/crossings.log | grep -Eq '^SIGNOFF PASS( |$$)'

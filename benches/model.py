@@ -44,7 +44,7 @@ DEVICE_CAPACITANCE = 41e-15
 
 # Controller arithmetic in sixteenths of the d-DAC step
 UNIT_LSB = 248
-UNIT_MSB = 9176
+UNIT_MSB = 9020
 UNITS = (1, 2, 3, 6, 11, 20)
 FRACTION = 25
 KIND_OFFSET = 2

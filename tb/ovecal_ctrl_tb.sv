@@ -53,7 +53,7 @@ module ovecal_ctrl_tb;
     for (int i = 0; i < 12; i++) begin
       gauss = $dist_normal(seed, 0, 1000) / 1000.0;
       lsb_unit = 15.5;
-      msb_unit = 15.5 * 37.0 * 1.02;
+      msb_unit = 9020.0 / 16.0 * 1.02;
       weight[i] = units[i % 6] * (i < 6 ? lsb_unit : msb_unit) * (1.0 + MISMATCH * gauss);
     end
     weight[11] *= 1.0 + STRETCH;
@@ -168,7 +168,7 @@ module ovecal_ctrl_tb;
     stored_lsb = 1023.0 / (stored_total - 32.0 * dut.weight[0] / 16.0);
     true_lsb = 1023.0 / (true_total - 32.0 * weight[0]);
     for (int i = 0; i < 12; i++) begin
-      nominal_weight = units[i % 6] * (i < 6 ? 15.5 : 15.5 * 37.0);
+      nominal_weight = units[i % 6] * (i < 6 ? 15.5 : 9020.0 / 16.0);
       if (cal_nominal[i] || !FAULT) checks++;
       if (cal_nominal[i]) begin
         if (dut.weight[i] / 16.0 != nominal_weight) begin
