@@ -38,16 +38,18 @@ build/layout/ovecal_cdac_array.gds: layout/ovecal_cdac_array.tcl
 	@grep -E '^ovecal_cdac_array: ' build/layout/magic.log || { cat build/layout/magic.log; echo "magic did not finish the layout"; rm -f $@; exit 1; }
 	@test -f $@ || { echo "magic wrote no GDS"; exit 1; }
 
-# tests: Python package, controller testbench, then the sign-off run
+# tests: Python package, controller testbench, then the sign-off runs of both configurations
 .PHONY: test sine clean
 
 test: all
 	python3 -m pytest -q tests
 	python3 benches/logic.py
 	@mkdir -p build
+	signoff run signoff/ovecal_cdac_array.toml 2>&1 | tee build/signoff_array.log
 	signoff run signoff/ovecal.toml 2>&1 | tee build/signoff.log
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # the main job: a near-Nyquist sine through the whole circuit at tt

@@ -6,7 +6,9 @@ requirements and the plan. Each finding below came with a failing case worked by
 or with a small behavioural model. The plan was then fixed, and the last column names
 the test or run in this repository that covers the fix. Findings R1 to R11 come from
 the first review. Findings S1 to S5 come from a second reading of the plan and were
-checked against the design as built.
+checked against the design as built. Findings V1 to V9 come from a review of the first
+whole circuit, read at its netlists, benches, controller, model and flow and at the
+waveforms of its sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -100,16 +102,18 @@ checked against the design as built.
      - major
      - The DAC array is never drawn or extracted, so a 20% parasitic on the LSB-section node
        (bit 6 then outweighs bits 0 to 5 plus W0) would pass every row.
-     - Not built yet. The drawn array gets its own configuration of kind analog with DRC,
-       LVS and extraction, and the whole-circuit benches then load its extracted netlist.
-     - listed in signoff/pending
+     - The array is drawn by a Magic script and has its own configuration of kind analog
+       with DRC, LVS and capacitance extraction. Every whole-circuit bench simulates its
+       extracted netlist.
+     - array_redundancy, array_lsb_parasitic and array_top_parasitic rows of the array's
+       configuration
    * - S2
      - major
      - The model carries no distortion or settling error, and the transistor sine runs at tt
        only, so 56 dB could be missed with both SNDR rows met.
-     - Not built yet. The sine's error power less quantization is to be added to the
-       model's noise at each corner.
-     - listed in signoff/pending
+     - The transistor sine now runs at every corner on the controller's codes. The sine's error
+       power less quantization is still to be added to the model's noise at each corner.
+     - sine_corners row; model_distortion listed in signoff/pending
    * - S3
      - major
      - No check holds the controller's output and comparator input delays to the
@@ -134,3 +138,69 @@ checked against the design as built.
        leaves at turn-off hardly depends on the bit pattern.
      - the cal bench calibrates under a near-full-scale tone that peaks at the offset step
        and is negative during the MCTs
+   * - V1
+     - critical
+     - The comparator's clock edge pulls both top plates down by about 10 mV, and each plate
+       returns that charge through its bottom-plate drivers, whose LVT PMOS to vref was about
+       ten times weaker than the NMOS to vss. The threshold moved with the top bits on vref
+       (3.1 W0 between all clear and all set at tt), and the MCTs of the top bits missed by
+       1.7 to 2.2 W0.
+     - The drivers return the kick alike: 9 um of LVT PMOS and 0.98 um of LVT NMOS a unit,
+       with the NMOS gate driven from vref through its own pre-inverter, so both see 1.0 V of
+       gate drive at any supply. The kick charge itself is unchanged, because neutralizing
+       devices on the comparator inputs made ff_hot worse and a smaller input pair costs noise.
+     - comparator_threshold_swing row (cmpdac bench) at every corner and at the four range
+       crossings; mct and mct_mismatch rows
+   * - V2
+     - critical
+     - dc_codes and sine judged the raw decisions re-weighted with the netlist's weights, not
+       the controller's calibrated codes.
+     - Both rows judge the controller's codes after a calibration in the same run. The
+       netlist-weighted figures are printed beside them as diagnostics.
+     - dc_codes, sine and sine_corners rows
+   * - V3
+     - major
+     - MCT(0) and MCT(1) ran off the d-DAC range and kept nominal weights without a flag, and a
+       search that clipped in most repeats averaged just inside the range.
+     - A bit is out of range once a quarter of its repeats end at code 0 or 31. Bits 0 and 1
+       take their sample code and mirror from the measured offset. The new output
+       cal_nominal[11:0] flags every bit kept at its nominal weight.
+     - logic bench cases at offsets of 14 to 20 d-DAC steps with 0.5 mV of noise and an
+       out-of-range bit 11; calibration_nominal_bits row (cal bench) at every corner
+   * - V4
+     - major
+     - The controller's setup slack is -18.8 ns at the slow corner.
+     - Not mended yet. The restructured controller is the next step.
+     - flow_setup, listed in signoff/pending
+   * - V5
+     - major
+     - The logic bench could not fail on an unknown code, and ten controller mutants survived
+       it.
+     - Partly mended: the bench checks cal_nominal and cal_fault against the searches it sees
+       and the stored weights against the true ones. The remaining checks and the logic fault
+       come with the restructured controller.
+     - logic_bench and logic_reset rows; fault_logic listed in signoff/pending
+   * - V6
+     - major
+     - The model uses tt figures at every corner and has no code-dependent threshold.
+     - Not mended yet. The model's parameters from each corner's block runs are the next step.
+     - model_parameters listed in signoff/pending
+   * - V7
+     - minor
+     - The flow prints the antenna count without a figure.
+     - Not mended yet, with the controller's flow.
+     - listed in signoff/pending
+   * - V8
+     - minor
+     - The switch's boosted node reaches 3.07 V at ff_hot, with edges of up to 2.2 V across
+       some devices.
+     - The switch bench prints each device's peak |Vgs|, |Vgd| and |Vds| and its longest time
+       above 1.95 V.
+     - switch_stress row (bootsw bench) at every corner
+   * - V9
+     - minor
+     - No block bench loaded the comparator with the real DAC, S_eq and drivers, which is why
+       V1 went unseen.
+     - The cmpdac bench runs the comparator on the analog core, and the cdac bench measures
+       settling on the core with the comparator clocked as in conversion.
+     - comparator_threshold_swing and dac_settling rows

@@ -38,4 +38,4 @@ set_output_delay {*}$outside 5.25 -clock_fall [get_ports {sample clk_cmp}]
 set_output_delay {*}$outside 5.25 -add_delay [get_ports {sample clk_cmp}]
 
 # Results and status to the modem logic
-set_output_delay {*}$outside 4.0 [get_ports {raw[*] code[*] done cal_busy cal_fault}]
+set_output_delay {*}$outside 4.0 [get_ports {raw[*] code[*] done cal_busy cal_fault cal_nominal[*]}]

@@ -25,7 +25,7 @@ read_spef $spef
 
 # Report the worst paths
 set analog [get_ports {b[*] dd[*] dd_en seq sample clk_cmp}]
-set modem [get_ports {raw[*] code[*] done cal_busy cal_fault}]
+set modem [get_ports {raw[*] code[*] done cal_busy cal_fault cal_nominal[*]}]
 report_worst_slack -max -digits 3 > $stem.rpt
 report_worst_slack -min -digits 3 >> $stem.rpt
 report_tns -digits 3 >> $stem.rpt

@@ -19,7 +19,7 @@ Electronic Testing, 2012), Sections 4.2 to 4.5.
         bottom-plate drivers -----+   +-- d-DAC (31 res_high_po segments on vref, 5 bits)
                   ^                        ^
    controller (SystemVerilog): sample, S_eq, b[11:0], dd[4:0], dd_en, clk_cmp  <-- cmp
-   clk, rst_n, start --> controller --> raw[11:0], code[9:0], done, cal_busy, cal_fault
+   clk, rst_n, start --> controller --> raw, code, done, cal_busy, cal_fault, cal_nominal
 ```
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review and its fixes are in
@@ -28,44 +28,56 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review and its
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ovecal.toml` of this repository
-at commit 1fa209c (started 07:12, 40 minutes on 8 cores, without the flow bench, which ran apart on the same RTL) on the schematic netlists of the four leaf cells, or from the real-number model where
-the source says so. Nothing is drawn or extracted yet. The full list of what is not met or not
-built is `signoff/pending`.
+The figures below come from `signoff sim signoff/ovecal.toml BENCH --corner C` runs of every bench
+on commit 4f2027b (23 December 2026), which holds the circuits as they are now. The analog leaf
+cells are simulated as schematics, except the capacitor array, which is simulated as extracted
+from its drawn layout (capacitance only). Model figures come from the real-number model with
+the controller under Verilator. The array's own rows come from `signoff run
+signoff/ovecal_cdac_array.toml` on the same commit (SIGNOFF PASS). The full list of what is not
+met or not built is `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| DC codes, worst error against ideal (dc_codes) | 1 LSB | 1 | 1 | 2 (missed) | schematic |
-| SNDR, near-Nyquist sine, netlist weights (sine) | 56 dB | 59.35 | | | schematic |
-| SNDR of the controller's own codes (sine) | | 60.76 | | | schematic |
-| analog power at 5 MS/s (sine) | 120 uW | 52.45 | | | schematic |
+| DC codes, worst calibrated code against ideal (dc_codes) | 1 LSB | 1 | 0 | 0 | schematic, extracted array |
+| SNDR of the calibrated codes, near-Nyquist sine (sine) | 56 dB | 60.65 | 60.75 | 61.01 | schematic, extracted array |
+| analog power at 5 MS/s, avdd and vref (sine) | 120 uW | 94.68 | 88.69 | 106.05 | schematic, extracted array |
+| MCT error, bits 4, 5, 10, 11 (cal) | 0.25 W0 | 0.025 | 0.031 | 0.082 | schematic, extracted array |
+| MCT error, three mismatch draws at tt (cal) | 0.25 W0 | 0.044 to 0.112 | | | schematic, extracted array |
+| MCT error, worst of all twelve bits (cal) | | 0.116 | 0.076 | 0.184 | schematic, extracted array |
+| bits left at nominal weight (cal) | 0 | 0 | 0 | 0 | schematic, extracted array |
+| mid-scale shift, 1.7 to 1.9 V (cal) | 0.5 LSB | 0.00 | 0.06 | 0.06 | schematic, extracted array |
+| mid-scale shift, 30 mV of 13 MHz ripple (cal) | 0.5 LSB | 0.06 | 0.06 | 0.06 | schematic, extracted array |
+| comparator threshold swing with the top bits (cmpdac) | 0.1 W0 | 0.007 | 0.063 | 0.003 | schematic, extracted array |
+| DAC settling 5 ns after a bit edge (cdac) | 0.25 W0 | 0.018 | 0.022 | 0.017 | schematic, extracted array |
 | start-up, sample phases (startup) | 2 | 1 | 1 | 1 | schematic |
-| MCT error, bits 4, 5, 10, 11 (cal) | 0.25 W0 | 1.81 (missed) | 1.39 (missed) | 2.19 (missed) | schematic |
-| MCT error, three mismatch draws (cal) | 0.25 W0 | 1.81 (missed) | | | schematic |
-| mid-scale shift, 1.7 to 1.9 V (cal) | 0.5 LSB | 0.00 | 0.06 | 0.06 | schematic |
-| mid-scale shift, 30 mV of 13 MHz ripple (cal) | 0.5 LSB | 0.06 | 0.06 | 0.06 | schematic |
-| SNDR, 5th percentile of 200 instances (model) | 56 dB | 59.15 | 59.35 | 58.95 | model |
-| peak INL, 95th percentile (model) | 1.0 LSB | 0.78 | 0.73 | 0.80 | model |
+| switch on-resistance at 1.4 V (bootsw) | 250 ohm | 141.7 | 141.2 | 147.2 | schematic |
+| longest switch stress above 1.95 V (bootsw) | 0.5 ns | 0.20 | 0.19 | 0.17 | schematic |
+| comparator decision time, 1 uV (comparator) | 5 ns | 1.65 | 2.60 | 1.29 | schematic |
+| comparator noise (comparator) | 500 uV | 216 | 171 | 270 | schematic, estimate from .noise |
+| SNDR, 5th percentile of 200 instances (model) | 56 dB | 59.10 | 59.33 | 58.89 | model |
+| peak INL, 95th percentile (model) | 1.0 LSB | 0.79 | 0.74 | 0.82 | model |
 | cal_fault rate (model) | | 0 | 0 | 0 | model |
-| comparator noise (comparator) | | 216 uV | 171 uV | 270 uV | schematic, estimate from .noise |
-| controller testbench failures and unknown outputs (logic) | 0 | 0, 0 | | | RTL |
-| controller setup slack, slow and fast corners, 5% derate (flow) | 0 ns | -18.8 (missed) | | | routed controller |
+| redundancy of bits 6 to 11, extracted array | 3 W0 | 7.78 | 7.50 | 8.10 | extracted |
+| lsb-node parasitic, extracted array | 10 % | 2.63 | 2.26 | 3.08 | extracted |
+| top-plate parasitic, extracted array | 8 % | 2.36 | 2.04 | 2.77 | extracted |
+| controller testbench failures, listed misses and unknown outputs (logic) | 0 | 0, 3, 0 | | | RTL |
+| controller setup slack, slow and fast corners, 5% derate (flow) | 0 ns | -19.11 (missed) | | | routed controller |
+| controller hold slack and routing violations (flow) | 0 ns, 0 | 0.165, 0 | | | routed controller |
 
-The mid-scale searches resolve 0.125 LSB, so a shift of 0.00 LSB means under about 0.1 LSB.
-The whole-circuit transient runs at 0.56 to 0.62 us of simulated time per CPU minute on this
-machine (sine and dc_codes benches).
+The mid-scale searches resolve about 0.06 LSB, so a shift of 0.00 LSB means under that. The
+three listed misses of the logic bench are cases whose stored top weight lies just over 1 LSB
+from its true value under 0.5 mV of comparator noise, while every code stays within 1 LSB
+(doc/failures.md). The MCT
+error with mismatch was also run at ss_cold (0.048 to 0.056 W0) and ff_hot (0.068 to 0.242 W0).
+The datasheet has the block figures at the four crossings of the supply and temperature ranges.
 
-The cal bench at ss_cold stopped in that run on a fault of the bench itself (ngspice wrapped
-its listing of the drawn capacitances). Its figures come from the CI run of commit 4bfab84,
-whose other figures were the same. The clean-clone CI run of commit 1fc0584, flow bench
-included, took 27 minutes on 8 cores and gave the same figures with the verdict SIGNOFF OPEN.
-Its make test still exited 1, because its verdict check wanted the bare line; the check now
-accepts the summary after the verdict, and the whole CI run has not been repeated since.
+The whole-circuit transient runs at about 0.5 to 0.6 us of simulated time per CPU minute on
+this machine (sine and dc_codes benches run with few others beside them).
 
 ## Set-up and use
 
 The project needs the tools of this machine: the sky130A PDK under `$PDK_ROOT`, ngspice 45
-with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Python 3.11 with numpy and
+with XSPICE and vlnggen, xschem, Magic, Verilator, Icarus Verilog, Python 3.11 with numpy and
 pytest, and `signoff`, the sign-off command. `signoff` judges every row of the
 specification from the project's benches. Only its last line `SIGNOFF PASS` means signed
 off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
@@ -79,20 +91,24 @@ Run every test, which is what CI runs (`bash .ci/run` installs the Python packag
 
     make test
 
-`make test` runs the Python tests, the controller's Icarus testbench, then
-`signoff run signoff/ovecal.toml`, prints `signoff/pending` and fails unless the verdict is
-SIGNOFF PASS or SIGNOFF OPEN.
+`make test` runs the Python tests, the controller's Icarus testbench, then `signoff run` on
+both configurations (signoff/ovecal_cdac_array.toml for the drawn array, then
+signoff/ovecal.toml), prints `signoff/pending` and fails unless both verdicts are SIGNOFF PASS
+or SIGNOFF OPEN. `make layout` draws the capacitor array, and `make crossings` runs the block
+benches at the range crossings outside CI (about 21 minutes on 2 cores).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem | the four analog leaf cells |
-| spice | the top level and the controller's co-simulation wrapper |
+| xschem | the analog leaf cells: switch, capacitor array, bottom-plate drivers, comparator, d-DAC |
+| spice | the DAC, the analog core, the top level and the controller's co-simulation wrapper |
+| layout | the Magic script that draws the capacitor array, and the script for its picture |
 | rtl | the controller |
 | tb | the controller's Icarus testbench |
 | benches | block benches (ngspice decks) and whole-circuit benches (Python with ngspice) |
 | ovecal | the Python package: netlist weights, MCT extraction, calibrated codes, linearity, SNDR |
-| tests | Python tests, with their inputs in tests/cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | Python tests, with their inputs in tests/cases and the planted faults in tests/faults |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| crossings | the configuration of the range-crossing run |
 | doc | datasheet, design review, failures |

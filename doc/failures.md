@@ -50,16 +50,79 @@ the comparator shows on the floating plates therefore depends on the frame. Two 
 trace and are not yet separated: kickback charge that stays on the floating plates after each
 decision, and d-DAC trials that change two tree levels at once and have not settled when the
 comparator fires. The same run without the tone gave 1.74 W0, and with reltol=1e-4 it gave
-1.81 W0, so neither feedthrough of the input nor the simulator's accuracy explains it. The row
-stays open with its best figure.
+1.81 W0, so neither feedthrough of the input nor the simulator's accuracy explains it.
+
+The cause was the first of the two: the comparator's kick returns through bottom-plate drivers
+of unequal strength, so the threshold follows the set top bits (next entry). With the drivers
+balanced, the cal bench at tt gives 0.13 W0 on the extracted array (PMOS 6 um a unit with an
+avdd-driven NMOS, before the final sizing).
+
+## Comparator threshold moved with the top bits
+The clock edge of the StrongARM pulls both top plates down by about 10 mV. Each plate returns
+that charge through its bottom-plate drivers, and the first drivers (1 um of LVT PMOS a unit to
+vref with 1.0 V of gate drive, 0.5 um of NMOS a unit to vss with avdd on its gate) were about
+ten times apart in strength. The kick therefore turned differential in proportion to the top
+bits set on vref. The comparator-on-DAC bench (cmpdac), which bisects the threshold with the top
+bits all clear and all set on the analog core, measured a swing of 3.14 W0 at tt on the
+schematic, against its row of 0.1 W0.
+
+| attempt | drivers, um a unit (PMOS, NMOS) | netlist | swing_w0 at tt, ss_cold, ff_hot |
+|---|---|---|---|
+| first circuit | 1, 0.5 | schematic | 3.14 at tt |
+| 1 | 10, 0.5 and 12, 0.5 | schematic | 0.07 and 0.024 at tt |
+| 2 | 3, 0.15 and 4, 0.2 | schematic | 0.34 and 0.15 at tt |
+| 3 | 6, 0.3 | schematic | 0.009, 0.055, 0.006 |
+| 4 | 6, 0.3 | extracted array | 0.23 at tt, 0.58 at ff 1.7 V 85 C |
+| 5 | 6, 0.37 | extracted array | 0.009, 0.108, 0.109 |
+| 6 | neutralizing NMOS (8/0.5 um) from each input to the comparator clock, with attempt 5 | extracted array | 0.048 at tt, 0.134 at ff_hot |
+| 7 | 6, 1.0, NMOS gate from a pre-inverter on vref | extracted array | 0.22, 0.27, 0.23 (0.19 at ff 1.7 V) |
+| 8 | 6, 0.76, as 7 | extracted array | 0.022, 0.110, 0.000 |
+| 9 | 9, 0.98, as 7 | extracted array | 0.007, 0.063, 0.003 (0.047 at ff 1.7 V) |
+
+Attempts 1 to 5 kept the NMOS gate on avdd. The NMOS then gains drive with the supply while the
+PMOS keeps the 1.0 V of vref, so no single ratio held at 1.7 and 1.9 V, and the extracted array's
+wiring moved the balance point again. The neutralizing devices of attempt 6 cancel the kick's
+charge but not its timing, and made ff_hot worse. From attempt 7 on, a small pre-inverter on vref
+drives the NMOS (now LVT), so both drivers see 1.0 V of gate drive whatever the supply, and the
+spread over corners fell to about 0.08 W0. Wider drivers (attempt 9) shrink the transient that
+the imbalance leaves at the decision and keep every corner and crossing under 0.07 W0. The
+drivers now draw more gate charge from avdd; the analog power is in the sine row.
+
+## A single clipped search raised cal_fault
+The first rule for an out-of-range MCT flagged a bit as soon as any one of its repeats ended at
+d-DAC code 0 or 31. With 0.5 mV of comparator noise (7 d-DAC steps) a centred search still clips
+now and then, so the logic bench raised cal_fault in 39 of 40 runs of the offset window of 0.9 to
+1.3 W0, and the model bench at tt fell to 56.5 dB and 1.21 LSB of INL (cal_fault in 8.5% of
+instances). A bit is now out of range once a quarter of its repeats clip (one with a single
+repeat): cal_fault then rose in 1 of the 40 runs, and the model gave 59.2 dB and 0.78 LSB.
+
+## Top weights 1 LSB off under 0.5 mV of noise
+In the logic bench's cases at offsets of 14 to 20 d-DAC steps with 0.5 mV of comparator noise
+and 16 repeats, bit 11's stored weight came out 1.02 to 1.29 LSB off in three of four cases,
+while every code of those cases stayed within 1 LSB. The noise of each lower weight reaches the
+top weights through their z codes. The comparator's estimated noise is 0.22 mV, and the model
+carries it. The three cases stay in the bench as listed misses.
+
+## DAC settling read across a comparator reset
+Loaded with the comparator, S_eq and the second DAC side, the cdac bench first read bit 11's
+settling as 0.21 W0, because the top plates crept by 0.2 mV over the 45 ns after the edge. The
+comparator stood in reset, and its floating tail charged slowly through the input device on the
+higher plate, which pulls both plates through the gate capacitance. In conversion the tail is
+discharged every clock. The bench now clocks the comparator as in conversion and reads every
+level at the same phase, 5 ns after a rising edge; bit 11 then settles to 0.02 W0.
 
 ## DC codes 2 LSB off at ff_hot
 At ff_hot the +0.9 full-scale input reads 975 against an ideal 973 and the -0.9 input 49
 against 50 (dc_codes bench), a gain error of about 0.15% plus half an LSB of offset. The ideal
 codes use the volts per weight fitted to the top-plate steps of one conversion, which do not
 hold the input-dependent charge of the sampling switch or the voltage-dependent device
-capacitance on the top plates. The row is open after this first attempt; tt and ss_cold give
+capacitance on the top plates. The row was open after this first attempt; tt and ss_cold gave
 1 LSB.
+
+That explanation was wrong. The miss came from the comparator threshold that moved with the top
+bits (see "Comparator threshold moved with the top bits"), which acts as a gain error in every
+conversion. With the drivers balanced, the controller's own codes lie within 1, 0 and 0 LSB of
+ideal at tt, ss_cold and ff_hot on the extracted array (dc_codes bench).
 
 ## Whole-circuit run stalled at time zero
 The operating point failed on the top plates and the bridge node, which have no DC path,
