@@ -6,52 +6,84 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
 SOURCES = [ROOT / "rtl" / "ovecal_ctrl.sv", ROOT / "tb" / "ovecal_ctrl_tb.sv"]
+COLUMNS = ("REPEATS", "OFFSET", "MISMATCH", "NOISE", "SEED", "STRETCH", "FAULT")
+OPTIONS = {"bit": "STRETCH_BIT", "live": "LIVE", "ramp": "RAMP", "hold": "HOLD"}
+LISTED = re.compile(r"(?m)^FAIL: (bit \d+ is not flagged and its weight is .* LSB off)$")
+CODES = re.compile(r"(?m)^codes beyond 1 LSB of the true weights' code: (\d+), worst \d+ LSB$")
+
+
+def read_cases():
+    cases = []
+    for line in CASES.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("#"):
+            continue
+        parameters = dict(zip(COLUMNS, words[:7]))
+        listed = False
+        for word in words[7:]:
+            name, _, value = word.partition("=")
+            if word == "listed":
+                listed = True
+            elif name in OPTIONS and value:
+                parameters[OPTIONS[name]] = value
+            else:
+                parameters = {}
+                break
+        if len(words) < 7 or len(parameters) < 7:
+            print(f"case line {line!r} does not hold seven fields, options ({', '.join(OPTIONS)}) and an optional 'listed'",
+                  file=sys.stderr)
+            sys.exit(1)
+        cases.append((line.strip(), parameters, listed))
+    return cases
 
 
 def main():
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
-    cases = [line.split() for line in CASES.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    for case in cases:
-        if len(case) not in (7, 8) or (len(case) == 8 and case[7] != "listed"):
-            print(f"case line {' '.join(case)!r} does not hold seven fields and an optional 'listed'", file=sys.stderr)
-            sys.exit(1)
+    cases = read_cases()
     failures = 0
     unknowns = 0
     misses = []
-    for number, case in enumerate(cases):
-        repeats, offset, mismatch, noise, seed, stretch, fault = case[:7]
-        listed = len(case) == 8
+    began = time.process_time()
+    for number, (text, parameters, listed) in enumerate(cases):
         binary = work / f"case{number}.vvp"
-        parameters = [f"-Povecal_ctrl_tb.{name}={value}" for name, value in
-                      (("REPEATS", repeats), ("OFFSET", offset), ("MISMATCH", mismatch), ("NOISE", noise), ("SEED", seed),
-                       ("STRETCH", stretch), ("FAULT", fault))]
-        subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(binary), *map(str, SOURCES)], check=True)
+        flags = [f"-Povecal_ctrl_tb.{name}={value}" for name, value in parameters.items()]
+        subprocess.run(["iverilog", "-g2012", *flags, "-o", str(binary), *map(str, SOURCES)], check=True)
         result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=1800)
         (work / f"case{number}.log").write_text(result.stdout + result.stderr)
         summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", result.stdout)
-        if not summary:
-            print(f"case {number} ({' '.join(cases[number])}) ended without a summary", file=sys.stderr)
+        unknown = re.search(r"(?m)^unknown outputs at (\d+) instants$", result.stdout)
+        if not summary or not unknown:
+            print(f"case {number} ({text}) ended without a summary", file=sys.stderr)
             sys.exit(1)
         failed = int(summary.group(2))
-        unknown = len(re.findall(r"(?m)^FAIL: unknown output", result.stdout))
 
-        # a listed case may miss the weight check only; any other failure counts
+        # a listed case may miss the weight check and the codes that follow from the weights;
+        # any other failure counts
         if listed:
-            weight_misses = re.findall(r"(?m)^FAIL: (bit \d+ is not flagged and its weight is .* LSB off)$", result.stdout)
-            misses += [f"case {number}: {text}" for text in weight_misses]
-            failed -= len(weight_misses)
-        print(f"case {number}: REPEATS={repeats} offset={offset} mismatch={mismatch} noise={noise} seed={seed} "
-              f"stretch={stretch} fault={fault}: "
-              f"{summary.group(1)} passed, {failed} failed", flush=True)
+            weight_misses = LISTED.findall(result.stdout)
+            code_misses = CODES.search(result.stdout)
+            if not code_misses:
+                print(f"case {number} ({text}) printed no count of code misses", file=sys.stderr)
+                sys.exit(1)
+            misses += [f"case {number}: {miss}" for miss in weight_misses]
+            if int(code_misses.group(1)):
+                misses.append(f"case {number}: {code_misses.group(0)}")
+            failed -= len(weight_misses) + int(code_misses.group(1))
+        print(f"case {number}: {text}: {summary.group(1)} passed, {failed} failed, "
+              f"{unknown.group(1)} unknown instants", flush=True)
+        for line in re.findall(r"(?m)^FAIL: .*$", result.stdout)[:5]:
+            print(f"  {line}")
         failures += failed
-        unknowns += unknown
+        unknowns += int(unknown.group(1))
     for miss in misses:
         print(f"listed miss, {miss}")
+    print(f"cpu seconds of the cases: {time.process_time() - began + sum(os.times()[2:4]):.1f}")
     print(f"listed_misses = {len(misses)}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

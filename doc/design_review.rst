@@ -176,10 +176,12 @@ waveforms of its sign-off run.
      - major
      - The logic bench could not fail on an unknown code, and ten controller mutants survived
        it.
-     - Partly mended: the bench checks cal_nominal and cal_fault against the searches it sees
-       and the stored weights against the true ones. The remaining checks and the logic fault
-       come with the restructured controller.
-     - logic_bench and logic_reset rows; fault_logic listed in signoff/pending
+     - Mended. The bench checks every output for unknowns at every half clock, rebuilds each
+       conversion from the b lines and the comparator's answers and compares raw with it, holds
+       each control line to its clock edge and the sampling window to two clocks, and sweeps a
+       ramp of 2048 inputs. New cases put MCT(6) and MCT(9) out of range, run a live input
+       through calibration and hold start low. The planted fault ties cal_fault low.
+     - logic_bench and logic_reset rows; fault_logic
    * - V6
      - major
      - The model uses tt figures at every corner and has no code-dependent threshold.

@@ -60,14 +60,14 @@ met or not built is `signoff/pending`.
 | redundancy of bits 6 to 11, extracted array | 3 W0 | 7.78 | 7.50 | 8.10 | extracted |
 | lsb-node parasitic, extracted array | 10 % | 2.63 | 2.26 | 3.08 | extracted |
 | top-plate parasitic, extracted array | 8 % | 2.36 | 2.04 | 2.77 | extracted |
-| controller testbench failures, listed misses and unknown outputs (logic) | 0 | 0, 3, 0 | | | RTL |
+| controller testbench failures, listed misses and unknown outputs (logic) | 0 | 0, 6, 0 | | | RTL |
 | controller setup slack, slow and fast corners, 5% derate (flow) | 0 ns | -19.11 (missed) | | | routed controller |
 | controller hold slack and routing violations (flow) | 0 ns, 0 | 0.165, 0 | | | routed controller |
 
 The mid-scale searches resolve about 0.06 LSB, so a shift of 0.00 LSB means under that. The
-three listed misses of the logic bench are cases whose stored top weight lies just over 1 LSB
-from its true value under 0.5 mV of comparator noise, while every code stays within 1 LSB
-(doc/failures.md). The MCT
+six listed misses of the logic bench come from three cases whose stored top weight lies just
+over 1 LSB from its true value under 0.5 mV of comparator noise, so that 10 to 104 of their 2048
+ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The MCT
 error with mismatch was also run at ss_cold (0.048 to 0.056 W0) and ff_hot (0.068 to 0.242 W0).
 The datasheet has the block figures at the four crossings of the supply and temperature ranges.
 

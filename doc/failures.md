@@ -98,10 +98,16 @@ repeat): cal_fault then rose in 1 of the 40 runs, and the model gave 59.2 dB and
 
 ## Top weights 1 LSB off under 0.5 mV of noise
 In the logic bench's cases at offsets of 14 to 20 d-DAC steps with 0.5 mV of comparator noise
-and 16 repeats, bit 11's stored weight came out 1.02 to 1.29 LSB off in three of four cases,
-while every code of those cases stayed within 1 LSB. The noise of each lower weight reaches the
-top weights through their z codes. The comparator's estimated noise is 0.22 mV, and the model
-carries it. The three cases stay in the bench as listed misses.
+and 16 repeats, bit 11's stored weight came out 1.02 to 1.29 LSB off in three of four cases.
+The noise of each lower weight reaches the top weights through their z codes. The comparator's
+estimated noise is 0.22 mV, and the model carries it. The three cases stay in the bench as
+listed misses.
+
+Their eight DC points all stayed within 1 LSB. The ramp of 2048 inputs that replaced them
+shows codes 2 LSB from the code that the true weights give for the same raw decisions, in 104,
+10 and 21 conversions of the three cases (offsets of 14, 20 and -17 steps), with bit 11 set
+or clear. These code misses are listed with the weight misses. Every other case, with or without noise, keeps every code within
+1 LSB of the true weights' code.
 
 ## DAC settling read across a comparator reset
 Loaded with the comparator, S_eq and the second DAC side, the cdac bench first read bit 11's
