@@ -70,13 +70,21 @@ def top_level(path, run_folder):
     return path
 
 
-def supplies(vdd, vref, ripple=None):
+def supplies(vdd, vref, ripple=None, ramp=None):
     """Supplies, reference, clock and reset through real source impedances.
 
     With ripple = (peak, frequency), both supplies carry a sine that the control
-    script switches on and off through the source vripple.
+    script switches on and off through the source vripple. With ramp = (rise, release),
+    the supplies and the reference rise from zero over rise and reset is released at release.
     """
-    if ripple:
+    release = RESET_RELEASE
+    if ramp:
+        rise, release = ramp
+        rails = f"""
+vavdd avdd_source 0 pwl(0 0 {rise} {vdd})
+vdvdd dvdd_source 0 pwl(0 0 {rise} {vdd})
+"""
+    elif ripple:
         peak, frequency = ripple
         rails = f"""
 vavdd avdd_dc 0 dc {vdd}
@@ -90,32 +98,33 @@ vripple ripple_on 0 dc 0
 vavdd avdd_source 0 {vdd}
 vdvdd dvdd_source 0 {vdd}
 """
+    reference = f"pwl(0 0 {ramp[0]} {vref})" if ramp else f"{vref}"
     return rails + f"""ravdd avdd_source avdd 0.5
 rdvdd dvdd_source dvdd 0.5
-vvref vref_source 0 {vref}
+vvref vref_source 0 {reference}
 rvref vref_source vref 10
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})
+vrst rst_source 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})
 rrst rst_source rst_n 1k
 vstart start_source 0 {vdd}
 rstart start_source start 1k
 """
 
 
-def instance():
+def instance(latch_set=True):
     names = RAW + CODE + ["done", "cal_busy", "cal_fault"] + NOMINAL
     outputs = " ".join(names)
     loads = "\n".join(f"cl_{name} {name} 0 5f" for name in names)
     # The top plates and the bridge node have no DC path, so rshunt gives the operating point
     # one (1.7 s with the array). The comparator's SR latch starts set, because a latch left
     # metastable by the operating point holds the controller's input at mid-rail and stalls
-    # the d_cosim event loop at time zero.
+    # the d_cosim event loop at time zero. A run from discharged nodes leaves it at zero.
+    latch = ".ic v(xdut.xcore.cmp_p)=0 v(xdut.xcore.cmp_n)={vdd}\n" if latch_set else ""
     return f"""xdut avdd dvdd 0 vref vinp vinn clk rst_n start {outputs} ovecal
 {loads}
 .option rshunt=1e12
-.ic v(xdut.xcore.cmp_p)=0 v(xdut.xcore.cmp_n)={{vdd}}
-"""
+{latch}"""
 
 
 def deck(title, stimulus, control, run_folder):
@@ -133,6 +142,8 @@ def deck(title, stimulus, control, run_folder):
         f".include {ROOT / 'spice' / 'ovecal_core.spice'}",
         f".include {top}",
         stimulus,
+        # KLU takes about 30% less CPU than Sparse on the whole circuit (1.5 uV apart on the top plates)
+        ".option klu",
         control,
         ".end",
         "",
