@@ -61,11 +61,16 @@ clean:
 
 # real-number model with the controller for the model bench
 .PHONY: model
-model: build/model/ovecal_model
+model: build/model/ovecal_model build/model_single/ovecal_model
 
 build/model/ovecal_model: model/ovecal_model.sv rtl/ovecal_ctrl.sv
 	@mkdir -p build/model
-	verilator --binary --timing -O3 -j 2 --top-module ovecal_model -Mdir build/model -o ovecal_model model/ovecal_model.sv rtl/ovecal_ctrl.sv > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	verilator --binary --timing --no-sched-zero-delay -O3 -j 2 --top-module ovecal_model -Mdir build/model -o ovecal_model model/ovecal_model.sv rtl/ovecal_ctrl.sv > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+# the same with one calibration repeat, as in the whole-circuit benches
+build/model_single/ovecal_model: model/ovecal_model.sv rtl/ovecal_ctrl.sv
+	@mkdir -p build/model_single
+	verilator --binary --timing --no-sched-zero-delay -O3 -j 2 --top-module ovecal_model -GREPEATS=1 -Mdir build/model_single -o ovecal_model model/ovecal_model.sv rtl/ovecal_ctrl.sv > build/model_single/verilator.log 2>&1 || { cat build/model_single/verilator.log; exit 1; }
 
 # block benches at the crossings of the supply and temperature ranges, outside CI
 .PHONY: crossings

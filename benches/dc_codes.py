@@ -6,8 +6,10 @@ import time as clock
 
 import numpy
 
+import model
 import wholechip
-from wholechip import PERIOD, FRAME
+from ovecal import records
+from wholechip import FRAME
 
 FRACTIONS = (-0.9, -0.54, -0.18, 0.18, 0.54, 0.9)
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
@@ -15,10 +17,34 @@ COMMON_MODE = 0.9
 PROBES = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
 
 
+def model_codes(run_folder, corner, levels):
+    """Codes of the model's nominal instance at this corner for each level, converted twice in turn.
+
+    The model takes this corner's block figures as the model bench does, the netlist's
+    capacitors with no mismatch draw and no offset, and one calibration repeat, as the
+    transistor run has.
+    """
+    began = clock.time()
+    model.check_binary(model.SINGLE_BINARY)
+    capacitors, groups = model.dac_groups(wholechip.setting("netlist"), corner.mim)
+    blocks = model.run_blocks(run_folder, corner.vdd, corner.vref, capacitors, sine=False)
+    volts = model.nominal_volts(capacitors, corner.vref, blocks.device)
+    parameters = run_folder / "model_parameters.txt"
+    doubled = [level for level in levels for _ in range(2)]
+    model.write_parameters(parameters, groups, blocks, corner.mim, corner.vref, corner.vdd, corner.kelvin,
+                           volts.sum() - 32 * volts[0], model.SEED, instances=1, levels=doubled, cal_input=0.0,
+                           mismatch_draws=False)
+    model.run_model(model.SINGLE_BINARY, parameters, run_folder / "records", run_folder, 1, began)
+    codes = records.read_codes(run_folder / "records" / "instance000_codes.txt")
+    if len(codes) != len(doubled):
+        raise wholechip.BenchError(f"the model gave {len(codes)} codes for {len(doubled)} conversions")
+    return [codes[2 * n + 1] for n in range(len(levels))]
+
+
 def main():
     run_folder = wholechip.folder()
-    vdd = float(wholechip.setting("vdd"))
-    vref = float(wholechip.setting("vref", "1.0"))
+    corner = wholechip.Corner.from_environment()
+    vdd, vref = corner.vdd, corner.vref
     bit_weights, step = wholechip.dac_weights(wholechip.setting("netlist"))
     total = bit_weights.sum() - 32 * bit_weights[0]
     print(f"netlist weights in W0: {numpy.round(bit_weights / bit_weights[0], 3).tolist()}", flush=True)
@@ -48,6 +74,9 @@ tran 0.1n {stop:.4e}
 wrdata dc_codes.txt {saves}
 .endc
 """
+    # run the model first, so that a failure there costs no transistor run
+    modelled = model_codes(run_folder, corner, levels)
+
     began = clock.time()
     wholechip.run("dc_codes", wholechip.deck("* ovecal dc_codes", stimulus, control, run_folder), run_folder)
     print(f"simulated {stop * 1e6:.2f} us in {(clock.time() - began) / 60:.1f} CPU minutes", flush=True)
@@ -73,14 +102,20 @@ wrdata dc_codes.txt {saves}
         print(f"input {level * 1e3:8.2f} mV: ideal {ideal:5d}, netlist weights {code:5d}, "
               f"controller {conversion['code']:5d}", flush=True)
 
+    # compare the model with the controller on transistors
+    transistor = [found[2 * n + 1]["code"] for n in range(len(levels))]
+    for level, ours, theirs in zip(levels, modelled, transistor):
+        print(f"input {level * 1e3:8.2f} mV: model {ours:5d}, controller on transistors {theirs:5d}", flush=True)
+
     print(f"volts_per_weight = {scale:.6g}")
     print(f"netlist_error_lsb = {max(abs(e) for e in netlist_errors):.3f}")
     print(f"error_lsb = {max(abs(e) for e in errors):.3f}")
+    print(f"model_lsb = {max(abs(ours - theirs) for ours, theirs in zip(modelled, transistor)):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except wholechip.BenchError as error:
+    except (wholechip.BenchError, records.RecordError, ValueError, OSError) as error:
         print(f"dc_codes failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model: 200 mismatch instances of the real-number model with the controller under Verilator."""
 
+import dataclasses
 import os
 import pathlib
 import re
@@ -11,10 +12,11 @@ import time as clock
 import numpy
 
 import wholechip
-from ovecal import linearity, netlist, records, spectrum, weights
+from ovecal import linearity, mismatch, netlist, records, spectrum, weights
 
 ROOT = wholechip.ROOT
 BINARY = ROOT / "build" / "model" / "ovecal_model"
+SINGLE_BINARY = ROOT / "build" / "model_single" / "ovecal_model"
 SOURCES = (ROOT / "model" / "ovecal_model.sv", ROOT / "rtl" / "ovecal_ctrl.sv")
 
 INSTANCES = 200
@@ -26,21 +28,13 @@ RAMP_COUNT = 20480
 CAL_INPUT = 0.4
 COMMON_MODE = 0.9
 NOMINAL_VDD = 1.8
-FORMAT = 3
+FORMAT = 4
 SEED = 1
 SENTINEL = 7531
-
-# Fixed comparator figures from the block runs, not from this corner. The offset sigma is that
-# of 16 mismatch draws of the comparator bench at tt. No supply sensitivity has been measured, so
-# it is zero, and at the constant supply of this bench it would only shift the offset that
-# calibration removes.
-OFFSET_SIGMA = 3.5e-3
-SUPPLY_SENSITIVITY = 0.0
-
-# Top-plate load of the sampling switch, S_eq and comparator on each side, which the DAC netlist
-# does not hold. It is an estimate, sized so that the volts per weight come to the 0.974 of vref
-# that the sine bench measured on the transistor netlist at tt.
-DEVICE_CAPACITANCE = 41e-15
+OFFSET_SHIFT = 0.01
+SUPPLY_STEP = 0.05
+FRONT_END_CLOCKS = 5
+FRONT_END_SAMPLES = 16
 
 # Controller arithmetic in sixteenths of the d-DAC step
 UNIT_LSB = 248
@@ -129,6 +123,130 @@ echo "noise estimate $&noise_estimate uV"
 """
 
 
+OFFSET_DECK = """* ovecal model bench comparator threshold sensitivities
+.include {header}
+.include {cells}
+.include {kit}
+{shifted}
+* feed the supplies
+vdda avdd 0 {vdd}
+vddc dvdd 0 {vdd}
+
+* clock through a kit buffer
+vck ck 0 dc 0 pulse(0 {vdd} 1.95n 100p 100p 6.15n 12.5n)
+xck ck 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
+croute clk 0 10f
+
+* drive the top plates through 100 ohm, each with 1.7 pF of DAC
+vtp tsp 0 dc {common}
+vtn tsn 0 dc {common}
+rtp tsp inp 100
+rtn tsn inn 100
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcn inn 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+{sources}
+xdut inp inn clk outp outn avdd 0 {ports} ovecal_comparator_shifted
+xbp outp 0 0 avdd avdd qp sky130_fd_sc_hd__buf_1
+xbn outn 0 0 avdd avdd qn sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(outp)
+let thresholds = vector({count})
+let index = 0
+{searches}
+let k = 0
+repeat {count}
+  let found = thresholds[k]
+  echo "threshold $&k $&found"
+  let k = k + 1
+end
+.endc
+
+.end
+"""
+
+# Bisect the threshold of the comparator with one gate shifted
+# The 10 ps step caps the time step, as in the comparator bench, because coarser steps move a
+# threshold by millivolts.
+SEARCH = """alter {source} dc = {shift}
+let lo = -0.03
+let hi = 0.03
+repeat 13
+  let mid = 0.5*(lo + hi)
+  alter vtp dc = {common} + 0.5*mid
+  alter vtn dc = {common} - 0.5*mid
+  tran 10p 7n
+  set plot = $curplot
+  set high = 0
+  if v(outp)[length(v(outp)) - 1] > {half}
+    set high = 1
+  end
+  setplot const
+  destroy $plot
+  if $high > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let thresholds[index] = 0.5*(lo + hi)
+let index = index + 1
+alter {source} dc = 0
+"""
+
+
+FRONT_END_DECK = """* ovecal model bench front end: bit 11 step and a near-Nyquist sine sampled onto the array
+.include {header}
+.include {cells}
+.include {kit}
+.include {root}/spice/ovecal_cdac.spice
+.include {root}/spice/ovecal_core.spice
+
+* supplies and reference through the top level's source impedances
+vavdd avdd_source 0 {vdd}
+ravdd avdd_source avdd 0.5
+vdvdd dvdd_source 0 {vdd}
+rdvdd dvdd_source dvdd 0.5
+vvref vref_source 0 {vref}
+rvref vref_source vref 10
+
+* input at 0.9 V common mode through 100 ohm, the sine from frame 2
+vinp_source inp_source 0 sin({common} {half_amplitude:.6f} {frequency:.6e} {delay:.4e})
+rinp inp_source vinp 100
+vinn_source inn_source 0 sin({common} {minus_amplitude:.6f} {frequency:.6e} {delay:.4e})
+rinn inn_source vinn 100
+
+* controller lines with the bridge's 80 ps edges, frames of five clocks
+* S_eq in the first half clock and tracking from the fall of c1 to the fall of c3, as in a
+* conversion. The bits hold the sampling pattern, except bit 11, which clears at c4 of frame 1
+* and sets again as frame 2 opens. The comparator clock and the d-DAC stay off.
+vseq seq_d 0 pulse(0 {vdd} 0 80p 80p {seq_width:.4e} {frame:.4e})
+vsample sample_d 0 pulse(0 {vdd} {track_start:.4e} 80p 80p {track_width:.4e} {frame:.4e})
+vbit11 b11_d 0 pwl(0 {vdd} {step:.4e} {vdd} {step_edge:.4e} 0 {frame2:.4e} 0 {frame2_edge:.4e} {vdd})
+vlow low_d 0 dc 0
+vhigh high_d 0 dc {vdd}
+
+xcore avdd dvdd 0 vref vinp vinn sample_d seq_d low_d
++ low_d low_d high_d low_d low_d low_d low_d high_d low_d low_d low_d b11_d
++ low_d low_d low_d low_d low_d low_d cmp_b ovecal_core
+cload_cmp cmp_b 0 5f
+
+* start the SR latch set, as in the whole-circuit benches
+.option rshunt=1e12
+.option reltol=1e-4
+.ic v(xcore.cmp_p)=0 v(xcore.cmp_n)={vdd}
+
+.control
+set num_threads=1
+save v(xcore.top_p) v(xcore.top_n)
+tran 0.1n {stop:.4e}
+wrdata front_end.txt v(xcore.top_p) v(xcore.top_n)
+.endc
+
+.end
+"""
+
 class RecordError(RuntimeError):
     pass
 
@@ -145,15 +263,6 @@ def sample_code(bit, offset):
     if bit == 1:
         return 0 if magnitude < 112 else min((magnitude - 112) >> 4, 31)
     return 16
-
-
-def mim_corner(header):
-    """Capacitor corner of the kit that the header selects."""
-    text = pathlib.Path(header).read_text()
-    for corner in ("high", "low"):
-        if re.search(rf"parameters_cap_{corner}\b", text):
-            return corner
-    return "typical"
 
 
 def mim_sigma_coefficient():
@@ -210,9 +319,9 @@ def dac_groups(cells_path, corner):
     return capacitors, groups
 
 
-def nominal_volts(capacitors, vref):
-    """Differential bit weights in volts, with the estimated device load on the top plate."""
-    loaded = list(capacitors) + [("device", "top", "vss", DEVICE_CAPACITANCE)]
+def nominal_volts(capacitors, vref, device):
+    """Differential bit weights in volts, with the device load on the top plate."""
+    loaded = list(capacitors) + [("device", "top", "vss", device)]
     driven = [f"bot{bit}" for bit in range(12)] + ["dummy"]
     single = weights.node_weights(loaded, floating=["top", "lsb"], driven=driven)
     return numpy.array([2.0 * vref * single[f"bot{bit}"] for bit in range(12)])
@@ -253,26 +362,228 @@ def noise_estimate(run_folder, vdd):
     return estimate * 1e-6
 
 
-def write_parameters(path, groups, corner, vref, vdd, kelvin, noise, full_scale, seed):
-    coefficient = mim_sigma_coefficient()
+def comparator_offset(run_folder, vdd):
+    """Comparator offset sigma from the kit's threshold mismatch, and its supply sensitivity.
+
+    The corner's header holds no mismatch, so every device's gate is shifted by 10 mV in turn
+    and the input threshold found again. The offset sigma is the root sum of squares of each
+    shift's effect scaled to that device's kit sigma (sw_mm_vth0 of the kit's global parameters
+    with the geometry factors of its delvto). The MIM capacitors of the comparator are left
+    out. The supply sensitivity is that of the nominal comparator over 50 mV.
+    """
+    cells = pathlib.Path(wholechip.setting("netlist")).read_text()
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    slopes = mismatch.kit_slopes(kit.read_text())
+    found = mismatch.devices(cells, "ovecal_comparator")
+    names = [device["name"] for device in found]
+    shifted, ports = mismatch.gate_shifted(cells, "ovecal_comparator", names, "ovecal_comparator_shifted")
+    top = {port: f"gate_{port}" if port.startswith("shift_") else f"net_{port}" for port in ports}
+    sources = "\n".join(f"v{device['name'].lower()} {top['shift_' + device['name'].lower()]} "
+                        f"{top.get(device['gate'], device['gate'])} dc 0" for device in found)
+    common = dict(common=COMMON_MODE, half=vdd / 2)
+    searches = [SEARCH.format(source=f"v{names[0].lower()}", shift=0.0, **common)]
+    searches += [SEARCH.format(source=f"v{name.lower()}", shift=OFFSET_SHIFT, **common) for name in names]
+    raised = vdd + SUPPLY_STEP
+    searches.append(f"alter vdda dc = {raised}\nalter vddc dc = {raised}\n"
+                    + SEARCH.format(source=f"v{names[0].lower()}", shift=0.0, **common)
+                    + f"alter vdda dc = {vdd}\nalter vddc dc = {vdd}\n")
+    text = OFFSET_DECK.format(
+        header=wholechip.setting("header"), cells=wholechip.setting("netlist"),
+        kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), shifted=shifted, vdd=vdd, common=COMMON_MODE,
+        sources=sources, ports=" ".join(top[port] for port in ports), count=len(searches),
+        searches="\n".join(searches))
+    output = wholechip.run("offset", text, run_folder)
+    thresholds = dict((int(k), float(value)) for k, value in re.findall(r"(?m)^threshold ([0-9]+) ([0-9.eE+-]+)$", output))
+    if sorted(thresholds) != list(range(len(searches))):
+        raise wholechip.BenchError("the offset run printed too few thresholds")
+    if any(abs(value) > 0.029 for value in thresholds.values()):
+        raise wholechip.BenchError(f"a threshold reached the edge of its search: {thresholds}")
+    supply = (thresholds[len(searches) - 1] - thresholds[0]) / SUPPLY_STEP
+    variance = 0.0
+    parts = []
+    for k, device in enumerate(found, start=1):
+        weight = (thresholds[k] - thresholds[0]) / OFFSET_SHIFT
+        sigma = mismatch.vth_sigma(device["model"], device["l"], device["w"], slopes)
+        variance += (weight * sigma) ** 2
+        parts.append((abs(weight * sigma), device["name"]))
+    largest = ", ".join(f"{name} {value * 1e3:.2f} mV" for value, name in sorted(parts, reverse=True)[:4])
+    print(f"comparator threshold {thresholds[0] * 1e3:.3f} mV, {supply * 1e3:.2f} mV/V of supply; "
+          f"largest offset terms {largest}", flush=True)
+    return variance ** 0.5, supply
+
+
+def threshold_line(run_folder):
+    """Comparator thresholds with the top bits all clear and all set, from the comparator-on-DAC deck.
+
+    The deck's own text is run, so the model follows any change to it. Its relative includes
+    are made absolute, and the cells and kit models come first, as signoff would supply them.
+    """
+    source = (ROOT / "benches" / "cmpdac.sp").read_text().splitlines()
+    body = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in source[1:]]
+    text = "\n".join([
+        "* ovecal model bench comparator on the DAC",
+        f".include {wholechip.setting('header')}",
+        f".include {wholechip.setting('netlist')}",
+        f".include {wholechip.kit_cells(run_folder / 'kit_cells.spice')}",
+        *body, ""])
+    output = wholechip.run("cmpdac", text, run_folder)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([0-9.eE+-]+)$", output)}
+    missing = {"w0_mv", "threshold_clear_mv", "threshold_set_mv", "swing_w0"} - set(figures)
+    if missing:
+        raise wholechip.BenchError(f"the comparator-on-DAC run printed no {sorted(missing)}")
+    for name in ("threshold_clear_mv", "threshold_set_mv"):
+        if abs(figures[name]) > 3.9:
+            raise wholechip.BenchError(f"{name} = {figures[name]} lies at the edge of the deck's search")
+    print(f"comparator on the DAC: threshold {figures['threshold_clear_mv']:.3f} mV with the top bits clear, "
+          f"{figures['threshold_set_mv']:.3f} mV with them set ({figures['swing_w0']:.3f} W0)", flush=True)
+    return figures["threshold_clear_mv"] * 1e-3, figures["threshold_set_mv"] * 1e-3
+
+
+def front_end(run_folder, vdd, vref, full_scale):
+    """Bit 11's step in volts and the sampled sine's error from a short run of the analog core.
+
+    The run samples a near-Nyquist sine at -0.5 dBFS onto the extracted array with the
+    bits at the sampling pattern. A fit of a sine, its quadrature and an offset to the held
+    samples removes gain, delay and offset, and what remains is the front end's distortion
+    and settling. Quantization, bit settling and the comparator are not in it.
+    """
+    period = wholechip.PERIOD
+    frame = FRONT_END_CLOCKS * period
+    frequency = SINE_CYCLES / SINE_COUNT / wholechip.FRAME
+    amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale / 2
+    first = 2
+    stop = (first + FRONT_END_SAMPLES) * frame
+    step = frame + 4 * period
+    text = FRONT_END_DECK.format(
+        header=wholechip.setting("header"), cells=wholechip.setting("netlist"),
+        kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), root=ROOT, vdd=vdd, vref=vref, common=COMMON_MODE,
+        half_amplitude=amplitude / 2, minus_amplitude=-amplitude / 2, frequency=frequency, delay=first * frame,
+        frame=frame, seq_width=period / 2 - 80e-12, track_start=1.5 * period, track_width=2 * period - 80e-12,
+        step=step, step_edge=step + 80e-12, frame2=first * frame, frame2_edge=first * frame + 80e-12, stop=stop)
+    wholechip.run("front_end", text, run_folder)
+    time, values = wholechip.read_columns(run_folder / "front_end.txt", ["top_p", "top_n"])
+    if time[-1] < stop * 0.999:
+        raise wholechip.BenchError(f"the front-end run stopped at {time[-1]:.4e} s")
+    difference = values["top_p"] - values["top_n"]
+
+    # bit 11's step, read 12 ns after its edge
+    before = wholechip.at(time, difference, step - 0.1e-9)
+    after = wholechip.at(time, difference, first * frame - 0.5e-9)
+    bit11 = after - before
+
+    # sine fit at the sampling instants, read half a clock later
+    index = numpy.arange(first, first + FRONT_END_SAMPLES)
+    instants = index * frame + 3.5 * period
+    held = wholechip.at(time, difference, instants + period / 2 - 0.5e-9)
+    fitted, error, remaining = spectrum.sine_fit(instants - first * frame, held, frequency)
+    print(f"front end: bit 11 steps {bit11 * 1e3:.2f} mV; sine of {fitted * 1e3:.1f} mV peak sampled with "
+          f"{error * 1e6:.1f} uV rms of distortion and settling; worst sample {numpy.abs(remaining).max() * 1e6:.1f} uV",
+          flush=True)
+    return bit11, error, fitted
+
+
+def device_load(capacitors, vref, bit11):
+    """Top-plate device capacitance that gives the netlist's bit 11 the measured step."""
+    low, high = 0.0, 500e-15
+    if not nominal_volts(capacitors, vref, high)[11] < bit11 < nominal_volts(capacitors, vref, low)[11]:
+        raise wholechip.BenchError(f"bit 11's step of {bit11 * 1e3:.2f} mV lies outside 0 to 500 fF of device load")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if nominal_volts(capacitors, vref, middle)[11] > bit11:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+@dataclasses.dataclass
+class Blocks:
+    """Figures of this corner's block runs that the model takes."""
+    noise: float
+    offset_sigma: float
+    supply_sensitivity: float
+    threshold_clear: float
+    threshold_set: float
+    device: float
+    sine_error: float = 0.0
+    sine_amplitude: float = 1.0
+
+
+def run_blocks(run_folder, vdd, vref, capacitors, sine=True):
+    """Run the block decks of the model at this corner and print what they gave."""
+    noise = noise_estimate(run_folder, vdd)
+    offset, supply = comparator_offset(run_folder, vdd)
+    clear, set_ = threshold_line(run_folder)
+    guess = nominal_volts(capacitors, vref, 0.0)
+    bit11, error, amplitude = front_end(run_folder, vdd, vref, guess.sum() - 32 * guess[0])
+    device = device_load(capacitors, vref, bit11)
+    print(f"comparator offset sigma {offset * 1e3:.3f} mV (kit mismatch parameters), "
+          f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
+    blocks = Blocks(noise, offset, supply, clear, set_, device)
+    if sine:
+        blocks.sine_error, blocks.sine_amplitude = error, amplitude
+    return blocks
+
+
+def write_parameters(path, groups, blocks, corner, vref, vdd, kelvin, full_scale, seed,
+                     instances=INSTANCES, levels=(), cal_input=CAL_INPUT, mismatch_draws=True):
+    """The model's parameter file: the corner's figures, the stimulus and each instance's capacitors.
+
+    Without mismatch draws every instance has the netlist's capacitors and no offset.
+    """
+    coefficient = mim_sigma_coefficient() if mismatch_draws else 0.0
+    offset_sigma = blocks.offset_sigma if mismatch_draws else 0.0
     area_cap = netlist.MIM_CORNERS[corner][0]
     amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale / 2
-    header = [FORMAT, INSTANCES, vref, vdd, NOMINAL_VDD, kelvin, COMMON_MODE, noise, SUPPLY_SENSITIVITY, 0.0, 0.0,
-              CAL_INPUT * full_scale / 2, SINE_COUNT, amplitude, SINE_CYCLES, 0.1, RAMP_COUNT,
-              -RAMP_OVERDRIVE * full_scale / 2, RAMP_OVERDRIVE * full_scale / 2, SENTINEL]
+    sine_count, ramp_count = (SINE_COUNT, RAMP_COUNT) if not levels else (0, 0)
+    header = [FORMAT, instances, wholechip.PERIOD * 1e12, vref, vdd, NOMINAL_VDD, kelvin, COMMON_MODE, blocks.noise,
+              blocks.supply_sensitivity, 0.0, 0.0, blocks.threshold_clear, blocks.threshold_set - blocks.threshold_clear,
+              cal_input * full_scale / 2, sine_count, amplitude, SINE_CYCLES, 0.1, ramp_count,
+              -RAMP_OVERDRIVE * full_scale / 2, RAMP_OVERDRIVE * full_scale / 2, len(levels), *map(float, levels), SENTINEL]
     lines = [" ".join(f"{value:.9e}" if isinstance(value, float) else str(value) for value in header)]
-    for index in range(INSTANCES):
+    for index in range(instances):
         rng = numpy.random.default_rng((seed, index))
-        lines.append(f"{index} {int(rng.integers(1, 2**31 - 1))} {OFFSET_SIGMA * rng.normal():.9e}")
+        lines.append(f"{index} {int(rng.integers(1, 2**31 - 1))} {offset_sigma * rng.normal():.9e}")
         for _side in ("p", "n"):
             for bit in range(12):
                 lines.append(group_text(drawn(groups["bit"][bit], rng, coefficient, area_cap)))
             lines.append(group_text(drawn(groups["dummy"], rng, coefficient, area_cap)))
             lines.append(group_text(drawn(groups["bridge"], rng, coefficient, area_cap)))
-            lines.append(f"{groups['top'] + DEVICE_CAPACITANCE:.9e} {groups['lsb']:.9e}")
+            lines.append(f"{groups['top'] + blocks.device:.9e} {groups['lsb']:.9e}")
         lines.append(str(SENTINEL))
     lines.append(str(SENTINEL))
     path.write_text("\n".join(lines) + "\n")
+
+
+def check_binary(binary):
+    if not binary.exists():
+        raise wholechip.BenchError(f"{binary} is missing; run make model first")
+    stale = [source.name for source in SOURCES if source.stat().st_mtime > binary.stat().st_mtime]
+    if stale:
+        raise wholechip.BenchError(f"{binary} is older than {', '.join(stale)}; run make model")
+
+
+def run_model(binary, parameters, records_folder, run_folder, instances, began):
+    """Run the model binary on a parameter file and check that every instance finished."""
+    records_folder.mkdir(exist_ok=True)
+    for old in records_folder.glob("instance*.txt"):
+        old.unlink()
+    print(f"running {instances} instances under Verilator", flush=True)
+    log = run_folder / f"{parameters.stem}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen([str(binary), f"+parameters={parameters}", f"+records={records_folder}"],
+                                   cwd=run_folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            stream.write(line)
+            finished = re.fullmatch(r"instance ([0-9]+) done\n", line)
+            if finished and (int(finished.group(1)) + 1) % 20 == 0:
+                print(f"  {int(finished.group(1)) + 1} instances after {clock.time() - began:.0f} s", flush=True)
+        process.wait()
+    output = log.read_text()
+    if process.returncode != 0 or "%Error" in output or "%Fatal" in output:
+        raise wholechip.BenchError(f"the model failed with code {process.returncode}; see {log}")
+    if len(re.findall(r"(?m)^instance [0-9]+ done$", output)) != instances:
+        raise wholechip.BenchError(f"the model finished fewer than {instances} instances; see {log}")
 
 
 def read_calibration(path):
@@ -390,54 +701,28 @@ def evaluate(records_folder, index):
 
 def main():
     run_folder = wholechip.folder()
-    vdd = float(wholechip.setting("vdd"))
-    vref = float(wholechip.setting("vref", "1.0"))
-    kelvin = float(wholechip.setting("temp")) + 273.15
+    corner = wholechip.Corner.from_environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
     began = clock.time()
-    if not BINARY.exists():
-        raise wholechip.BenchError(f"{BINARY} is missing; run make model first")
-    stale = [source.name for source in SOURCES if source.stat().st_mtime > BINARY.stat().st_mtime]
-    if stale:
-        raise wholechip.BenchError(f"{BINARY} is older than {', '.join(stale)}; run make model")
+    check_binary(BINARY)
 
     # read the DAC from the netlist
-    corner = mim_corner(wholechip.setting("header"))
-    capacitors, groups = dac_groups(wholechip.setting("netlist"), corner)
-    volts = nominal_volts(capacitors, vref)
-    full_scale = volts.sum() - 32 * volts[0]
-    print(f"MIM corner {corner}, W0 {volts[0] * 1e3:.3f} mV, full scale {full_scale:.4f} V differential", flush=True)
-    print(f"netlist weights in W0: {numpy.round(volts / volts[0], 3).tolist()}", flush=True)
-    print(f"note: comparator offset sigma {OFFSET_SIGMA * 1e3:.1f} mV and supply sensitivity {SUPPLY_SENSITIVITY} V/V "
-          f"are fixed numbers, not block runs at this corner", flush=True)
-    print(f"note: {DEVICE_CAPACITANCE * 1e15:.0f} fF of device load per top plate is an estimate", flush=True)
+    capacitors, groups = dac_groups(wholechip.setting("netlist"), corner.mim)
+    netlist_volts = nominal_volts(capacitors, corner.vref, 0.0)
+    print(f"MIM corner {corner.mim}, netlist weights in W0: "
+          f"{numpy.round(netlist_volts / netlist_volts[0], 3).tolist()}", flush=True)
 
-    # estimate the comparator noise
-    noise = noise_estimate(run_folder, vdd)
+    # run the blocks at this corner
+    blocks = run_blocks(run_folder, corner.vdd, corner.vref, capacitors)
+    volts = nominal_volts(capacitors, corner.vref, blocks.device)
+    full_scale = volts.sum() - 32 * volts[0]
+    print(f"W0 {volts[0] * 1e3:.3f} mV, full scale {full_scale:.4f} V differential", flush=True)
 
     # run the instances
     parameters = run_folder / "model_parameters.txt"
     records_folder = run_folder / "records"
-    records_folder.mkdir(exist_ok=True)
-    for old in records_folder.glob("instance*.txt"):
-        old.unlink()
-    write_parameters(parameters, groups, corner, vref, vdd, kelvin, noise, full_scale, seed)
-    print(f"running {INSTANCES} instances under Verilator", flush=True)
-    log = run_folder / "model.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen([str(BINARY), f"+parameters={parameters}", f"+records={records_folder}"],
-                                   cwd=run_folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            stream.write(line)
-            finished = re.fullmatch(r"instance ([0-9]+) done\n", line)
-            if finished and (int(finished.group(1)) + 1) % 20 == 0:
-                print(f"  {int(finished.group(1)) + 1} instances after {clock.time() - began:.0f} s", flush=True)
-        process.wait()
-    output = log.read_text()
-    if process.returncode != 0 or "%Error" in output or "%Fatal" in output:
-        raise wholechip.BenchError(f"the model failed with code {process.returncode}; see {log}")
-    if len(re.findall(r"(?m)^instance [0-9]+ done$", output)) != INSTANCES:
-        raise wholechip.BenchError(f"the model finished fewer than {INSTANCES} instances; see {log}")
+    write_parameters(parameters, groups, blocks, corner.mim, corner.vref, corner.vdd, corner.kelvin, full_scale, seed)
+    run_model(BINARY, parameters, records_folder, run_folder, INSTANCES, began)
 
     # evaluate every instance
     evaluated = [evaluate(records_folder, index) for index in range(INSTANCES)]
@@ -446,14 +731,25 @@ def main():
     print("instances whose MCT search left its range, by bit (nominal weight kept): "
           + ", ".join(f"bit {bit} in {count}" for bit, count in enumerate(kept) if count) if kept.any()
           else "every MCT search stayed in range", flush=True)
-    print(f"SNDR {sndr.min():.2f} to {sndr.max():.2f} dB, peak INL {inl.min():.3f} to {inl.max():.3f} LSB, "
-          f"{int(fault.sum())} instances with cal_fault, {clock.time() - began:.0f} s", flush=True)
+    print(f"model alone: SNDR {sndr.min():.2f} to {sndr.max():.2f} dB (5th percentile {numpy.percentile(sndr, 5):.3f}), "
+          f"peak INL {inl.min():.3f} to {inl.max():.3f} LSB, {int(fault.sum())} instances with cal_fault, "
+          f"{clock.time() - began:.0f} s", flush=True)
 
-    print(f"sndr_db = {numpy.percentile(sndr, 5):.3f}")
+    # add the transistor front end's distortion and settling to every instance
+    total = spectrum.with_added_error(sndr, blocks.sine_amplitude, blocks.sine_error)
+    total_nominal = spectrum.with_added_error(sndr_nominal, blocks.sine_amplitude, blocks.sine_error)
+
+    print(f"sndr_db = {numpy.percentile(total, 5):.3f}")
     print(f"inl_lsb = {numpy.percentile(inl, 95):.3f}")
     print(f"cal_fault_rate = {fault.mean():.4f}")
-    print(f"sndr_nominal_lsb_db = {numpy.percentile(sndr_nominal, 5):.3f}")
-    print(f"noise_uv = {noise * 1e6:.1f}")
+    print(f"sndr_model_db = {numpy.percentile(sndr, 5):.3f}")
+    print(f"sndr_nominal_lsb_db = {numpy.percentile(total_nominal, 5):.3f}")
+    print(f"noise_uv = {blocks.noise * 1e6:.1f}")
+    print(f"offset_sigma_mv = {blocks.offset_sigma * 1e3:.3f}")
+    print(f"supply_sensitivity_mv_per_v = {blocks.supply_sensitivity * 1e3:.3f}")
+    print(f"threshold_swing_mv = {(blocks.threshold_set - blocks.threshold_clear) * 1e3:.4f}")
+    print(f"device_load_ff = {blocks.device * 1e15:.2f}")
+    print(f"sine_error_uv = {blocks.sine_error * 1e6:.1f}")
 
 
 if __name__ == "__main__":

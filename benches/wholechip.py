@@ -1,5 +1,6 @@
 """Whole-circuit transient runs of ovecal under ngspice."""
 
+import dataclasses
 import os
 import pathlib
 import re
@@ -34,6 +35,30 @@ def setting(name, default=None):
     if value is None:
         raise BenchError(f"SIGNOFF_{name.upper()} is not set; run this bench through signoff")
     return value
+
+
+@dataclasses.dataclass
+class Corner:
+    """The corner that signoff runs a bench at: supply, reference, temperature and capacitor corner."""
+    name: str
+    vdd: float
+    vref: float
+    kelvin: float
+    mim: str
+
+    @classmethod
+    def from_environment(cls):
+        return cls(setting("corner", "tt"), float(setting("vdd")), float(setting("vref", "1.0")),
+                   float(setting("temp")) + 273.15, mim_corner(setting("header")))
+
+
+def mim_corner(header):
+    """Capacitor corner of the kit that the header selects."""
+    text = pathlib.Path(header).read_text()
+    for corner in ("high", "low"):
+        if re.search(rf"parameters_cap_{corner}\b", text):
+            return corner
+    return "typical"
 
 
 def folder():

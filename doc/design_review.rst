@@ -29,7 +29,7 @@ waveforms of its sign-off run.
        below 1 or above 30. MCT(0) and MCT(1) sample at code 0, because no redundancy lies
        below them and their residue would otherwise sit at code 31.5.
      - logic bench cases with 4 and 16 repeats and comparator noise (no cal_fault);
-       cal bench at three corners; the model's cal_fault rate is not built yet
+       cal bench at three corners; the model bench's cal_fault_rate at three corners
    * - R2
      - critical
      - A charger driven by clock levels charges the boost capacitor to about 0.9 V at
@@ -71,8 +71,9 @@ waveforms of its sign-off run.
      - Ideal codes from the netlist capacitors alone missed the 0.7% of device capacitance
        on the top plates, 3.2 LSB at +0.9 of full scale.
      - The volts per weight unit is fitted on the transistor netlist from the top-plate
-       voltages before each decision of a conversion.
-     - dc_codes rows at three corners; model_agreement not built yet
+       voltages before each decision of a conversion. The model takes its top-plate device
+       load from a bit 11 step on the transistor netlist at its own corner.
+     - dc_codes rows at three corners; model_agreement
    * - R8
      - major
      - Separate benches for the MCT and supply figures and a 64-conversion sine took about
@@ -86,7 +87,7 @@ waveforms of its sign-off run.
        about 0.8 dB more. 59 dB is out of reach with a 0.5 mV comparator.
      - Budget corrected. The comparator was sized to 0.22 mV rms (estimate from .noise),
        which leaves room for the stretch row.
-     - comparator_noise row; the model's SNDR with nominal LSB weights is not built yet
+     - comparator_noise row; the model bench's sndr_nominal_lsb_db beside its sndr row
    * - R10
      - minor
      - The gate of the main switch could reach 2.15 V above its drain for about 0.4 ns at
@@ -111,9 +112,11 @@ waveforms of its sign-off run.
      - major
      - The model carries no distortion or settling error, and the transistor sine runs at tt
        only, so 56 dB could be missed with both SNDR rows met.
-     - The transistor sine now runs at every corner on the controller's codes. The sine's error
-       power less quantization is still to be added to the model's noise at each corner.
-     - sine_corners row; model_distortion listed in signoff/pending
+     - The transistor sine now runs at every corner on the controller's codes. The model bench
+       samples a near-Nyquist sine onto the extracted array through the transistor front end at
+       its own corner and adds the error that a sine fit leaves (distortion and settling) to
+       every instance before its SNDR is judged.
+     - sine_corners row; sndr row at three corners
    * - S3
      - major
      - No check holds the controller's output and comparator input delays to the
@@ -183,8 +186,13 @@ waveforms of its sign-off run.
    * - V6
      - major
      - The model uses tt figures at every corner and has no code-dependent threshold.
-     - Not mended yet. The model's parameters from each corner's block runs are the next step.
-     - model_parameters listed in signoff/pending
+     - The model bench runs its blocks at its own corner: comparator noise from .noise, the
+       offset sigma from the kit's threshold mismatch parameters and each device's simulated
+       weight, the supply sensitivity, the threshold with the top bits clear and set from the
+       comparator-on-DAC deck (a straight line between them in the model), and the top-plate
+       device load from a bit 11 step on the analog core with the extracted array.
+     - sndr and inl rows at three corners; model_agreement (dc_codes bench);
+       comparator_pair_small fault
    * - V7
      - minor
      - The flow prints the antenna count without a figure.

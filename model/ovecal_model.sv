@@ -2,11 +2,13 @@
 
 `timescale 1ps/1ps
 
-module ovecal_model;
+module ovecal_model #(
+  parameter int REPEATS = 16
+);
 
-  localparam real PERIOD = 12500.0;
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int FORMAT = 3;
+  localparam int FORMAT = 4;
+  localparam int MAX_LEVELS = 64;
   localparam int SENTINEL = 7531;
   localparam int MAX_UNITS = 24;
   localparam int P = 0;
@@ -22,17 +24,24 @@ module ovecal_model;
   logic [9:0] code;
   logic [11:0] cal_nominal;
 
-  ovecal_ctrl #(.REPEATS(16)) dut (.*);
+  ovecal_ctrl #(.REPEATS(REPEATS)) dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // The clock waits for the period from the parameter file.
+  real period = 0.0;
+  initial begin
+    wait (period > 0.0);
+    forever #(period / 2.0) clk = ~clk;
+  end
 
   // Block parameters shared by every instance
   int    file;
   int    instances;
   real   vref, vdd, vdd_nominal, kelvin, common_mode;
   real   noise, supply_sensitivity, ripple, ripple_hertz;
+  real   threshold_clear, threshold_swing;
   real   cal_input;
-  int    sine_count, ramp_count;
+  int    sine_count, ramp_count, level_count;
+  real   levels [MAX_LEVELS];
   real   sine_amplitude, sine_cycles, sine_phase;
   real   ramp_start, ramp_stop;
   string records;
@@ -94,6 +103,8 @@ module ovecal_model;
   task automatic read_header();
     if (whole() != FORMAT) $fatal(1, "parameter file format is not %0d", FORMAT);
     instances = whole();
+    period = number();
+    if (period < 1000.0 || period > 1.0e6) $fatal(1, "clock period %0g ps is not plausible", period);
     vref = number();
     vdd = number();
     vdd_nominal = number();
@@ -103,6 +114,8 @@ module ovecal_model;
     supply_sensitivity = number();
     ripple = number();
     ripple_hertz = number();
+    threshold_clear = number();
+    threshold_swing = number();
     cal_input = number();
     sine_count = whole();
     sine_amplitude = number();
@@ -111,6 +124,9 @@ module ovecal_model;
     ramp_count = whole();
     ramp_start = number();
     ramp_stop = number();
+    level_count = whole();
+    if (level_count < 0 || level_count > MAX_LEVELS) $fatal(1, "%0d DC levels", level_count);
+    for (int k = 0; k < level_count; k++) levels[k] = number();
     expect_sentinel("header");
   endtask
 
@@ -183,7 +199,10 @@ module ovecal_model;
   function automatic real stimulus(input int position);
     if (position < sine_count)
       return sine_amplitude * $sin(6.283185307179586 * sine_cycles * real'(position) / real'(sine_count) + sine_phase);
-    return ramp_start + (ramp_stop - ramp_start) * real'(position - sine_count) / real'(ramp_count - 1);
+    if (position < sine_count + ramp_count)
+      return ramp_start + (ramp_stop - ramp_start) * real'(position - sine_count) / real'(ramp_count - 1);
+    if (position < sine_count + ramp_count + level_count) return levels[position - sine_count - ramp_count];
+    return 0.0;
   endfunction
 
   always @(negedge sample) begin
@@ -212,10 +231,24 @@ module ovecal_model;
     charge_top[N] = (level - constant_n) * capacitance_n - kick;
   end
 
+  // Share of the top-bit capacitance whose bits are set
+  function automatic real top_share();
+    real set = 0.0;
+    real total = 0.0;
+    for (int bit_index = 6; bit_index < 12; bit_index++) begin
+      total += cap_bit[P][bit_index];
+      if (b[bit_index]) set += cap_bit[P][bit_index];
+    end
+    return set / total;
+  endfunction
+
   // Decide on the rising comparator clock
+  // The threshold moves in a straight line from all top bits clear to all set, as the
+  // comparator-on-DAC run measured it at this corner.
   always @(posedge clk_cmp) begin
     automatic real supply = vdd + ripple * $sin(6.283185307179586 * ripple_hertz * $realtime * 1e-12);
-    automatic real threshold = offset + supply_sensitivity * (supply - vdd_nominal);
+    automatic real threshold = offset + threshold_clear + threshold_swing * top_share()
+                             + supply_sensitivity * (supply - vdd_nominal);
     cmp <= (top_voltage(P) - top_voltage(N) + noise * gauss() > threshold);
   end
 
@@ -283,11 +316,13 @@ module ovecal_model;
       // convert the sine and then the ramp
       converting = 1'b1;
       cycles = 0;
-      while (code_index < sine_count + ramp_count && cycles < 20 * (sine_count + ramp_count) + 100) begin
+      while (code_index < sine_count + ramp_count + level_count
+             && cycles < 40 * (sine_count + ramp_count + level_count) + 200) begin
         @(posedge clk);
         cycles++;
       end
-      if (code_index != sine_count + ramp_count) $fatal(1, "instance %0d: %0d of %0d codes", index, code_index, sine_count + ramp_count);
+      if (code_index != sine_count + ramp_count + level_count)
+        $fatal(1, "instance %0d: %0d of %0d codes", index, code_index, sine_count + ramp_count + level_count);
       $fwrite(calibration_record, "end\n");
       $fclose(calibration_record);
       $fclose(codes_record);

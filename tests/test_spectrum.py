@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from ovecal import spectrum
 from ovecal.spectrum import enob, sndr_db
 
 COUNT = 65536
@@ -51,3 +52,37 @@ def test_bad_records():
         sndr_db(tone(1.0), signal_bin=0)
     with pytest.raises(ValueError):
         sndr_db(tone(1.0), signal_bin=COUNT // 2 + 1)
+
+
+def test_sine_fit_leaves_only_the_harmonic():
+    frequency = 2.35e6
+    times = np.arange(16) * 62.5e-9 + 3e-9
+    clean = 0.8 * np.sin(2 * np.pi * frequency * times + 0.4) + 0.01
+    amplitude, error, remaining = spectrum.sine_fit(times, clean, frequency)
+    assert amplitude == pytest.approx(0.8, rel=1e-9)
+    assert error < 1e-9
+    harmonic = 1e-3 * np.sin(2 * np.pi * 3 * frequency * times)
+    _, error, remaining = spectrum.sine_fit(times, clean + harmonic, frequency)
+    assert 0.5e-3 < error < 1.2e-3
+    assert np.abs(remaining).max() < 2e-3
+
+
+def test_sine_fit_needs_samples_that_resolve_the_phase():
+    with pytest.raises(ValueError):
+        spectrum.sine_fit(np.zeros(8), np.ones(8), 1e6)
+    with pytest.raises(ValueError):
+        spectrum.sine_fit(np.arange(4.0), np.ones(4), 1e6)
+
+
+def test_added_error_lowers_sndr():
+    assert spectrum.with_added_error(60.0, 1.0, 0.0) == pytest.approx(60.0)
+    # an error equal to the existing noise costs 3 dB
+    noise = (0.5 * 10 ** (-6.0)) ** 0.5
+    assert spectrum.with_added_error(60.0, 1.0, noise) == pytest.approx(60.0 - 10 * np.log10(2), abs=1e-9)
+    with pytest.raises(ValueError):
+        spectrum.with_added_error(60.0, 0.0, 1e-3)
+
+
+def test_added_error_takes_an_array():
+    got = spectrum.with_added_error(np.array([60.0, 50.0]), 1.0, 0.0)
+    assert got.shape == (2,) and got == pytest.approx([60.0, 50.0])
