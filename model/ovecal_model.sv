@@ -328,6 +328,7 @@ module ovecal_model #(
       $fclose(codes_record);
       $fclose(raw_record);
       $display("instance %0d done", index);
+      $fflush();
     end
 
     expect_sentinel("end of file");
