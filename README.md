@@ -31,9 +31,12 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review and its
 The figures below come from `signoff sim signoff/ovecal.toml BENCH --corner C` runs of every bench
 on commit 4f2027b (23 December 2026), which holds the circuits as they are now. The analog leaf
 cells are simulated as schematics, except the capacitor array, which is simulated as extracted
-from its drawn layout (capacitance only). Model figures come from the real-number model with
-the controller under Verilator. The array's own rows come from `signoff run
-signoff/ovecal_cdac_array.toml` on the same commit (SIGNOFF PASS). The full list of what is not
+from its drawn layout (capacitance only). The array's own rows come from `signoff run
+signoff/ovecal_cdac_array.toml` on the same commit (SIGNOFF PASS). Model figures come from the
+real-number model with the controller under Verilator, whose block figures the model bench
+simulates at its own corner. They were run later, on commit a818bcc at tt, f1a0e7b at ff_hot
+and ca052a2 at ss_cold, which hold the same model code, and the model's agreement with the
+transistors comes from the dc_codes bench at tt on commit 0e975d1. The full list of what is not
 met or not built is `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
@@ -54,15 +57,33 @@ met or not built is `signoff/pending`.
 | longest switch stress above 1.95 V (bootsw) | 0.5 ns | 0.20 | 0.19 | 0.17 | schematic |
 | comparator decision time, 1 uV (comparator) | 5 ns | 1.65 | 2.60 | 1.29 | schematic |
 | comparator noise (comparator) | 500 uV | 216 | 171 | 270 | schematic, estimate from .noise |
-| SNDR, 5th percentile of 200 instances (model) | 56 dB | 59.10 | 59.33 | 58.89 | model |
-| peak INL, 95th percentile (model) | 1.0 LSB | 0.79 | 0.74 | 0.82 | model |
+| SNDR, 5th percentile of 200 instances, front-end sine error added (model) | 56 dB | 59.06 | 59.21 | 58.94 | model |
+| peak INL, 95th percentile (model) | 1.0 LSB | 0.77 | 0.77 | 0.80 | model |
 | cal_fault rate (model) | | 0 | 0 | 0 | model |
+| model against the controller's transistor codes, six DC inputs (dc_codes) | 1 LSB | 1 | | | model, schematic, extracted array |
+| comparator offset sigma, kit mismatch parameters (model) | | 2.96 mV | 2.95 mV | 2.96 mV | schematic |
+| comparator threshold, top bits set less clear (model) | | -0.009 mV | -0.075 mV | 0.004 mV | schematic, extracted array |
+| top-plate device load, from a bit 11 step (model) | | 35.6 fF | 36.5 fF | 34.6 fF | schematic, extracted array |
+| front end's sine error, distortion and settling (model) | | 80 uV | 131 uV | 58 uV | schematic, extracted array |
 | redundancy of bits 6 to 11, extracted array | 3 W0 | 7.78 | 7.50 | 8.10 | extracted |
 | lsb-node parasitic, extracted array | 10 % | 2.63 | 2.26 | 3.08 | extracted |
 | top-plate parasitic, extracted array | 8 % | 2.36 | 2.04 | 2.77 | extracted |
 | controller testbench failures, listed misses and unknown outputs (logic) | 0 | 0, 3, 0 | | | RTL |
 | controller setup slack, slow and fast corners, 5% derate (flow) | 0 ns | -19.11 (missed) | | | routed controller |
 | controller hold slack and routing violations (flow) | 0 ns, 0 | 0.165, 0 | | | routed controller |
+
+The model bench runs the comparator's .noise estimate, a threshold search with each
+comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
+kit's threshold mismatch for that device, and the supply sensitivity is the nominal
+comparator's), the comparator-on-DAC deck (cmpdac.sp) for the threshold with the top bits
+clear and set, and a 1.1 us run of the analog core that steps bit 11 and samples a
+near-Nyquist sine onto the extracted array. The sine error is what a three-parameter sine fit
+leaves on 16 held samples. It holds the front end's distortion and settling and the
+simulator's own error (it read 71 to 80 uV at tt in runs of slightly different decks), and it
+costs 0.03 to 0.15 dB. Quantization, bit settling and the comparator are not in it. The model
+bench takes about 10 CPU minutes a corner, most of it in the comparator-on-DAC deck. In
+dc_codes the model's nominal instance, with one calibration repeat as on transistors, read
+codes 54, 236, 420, 603, 786 and 969 against the controller's 53, 237, 420, 604, 787 and 970.
 
 The mid-scale searches resolve about 0.06 LSB, so a shift of 0.00 LSB means under that. The
 three listed misses of the logic bench are cases whose stored top weight lies just over 1 LSB

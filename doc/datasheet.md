@@ -52,13 +52,14 @@ beyond full scale read 0 or 1023. Weights are held in sixteenths of the d-DAC st
 
 Figures are from the `signoff sim` runs of the README's results table (commit 4f2027b), with the
 leaf cells as schematics and the capacitor array extracted from its layout, unless the source
-column says model.
+column says model. The model rows come from later commits named in the README, on which the
+model bench simulates its block figures at each corner.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | SNDR of the calibrated codes, -0.5 dBFS near Nyquist | 60.65 dB | 60.75 dB | 61.01 dB | sine |
-| SNDR, 5th percentile of 200 mismatch instances | 59.10 dB | 59.33 dB | 58.89 dB | model |
-| peak INL, 95th percentile | 0.79 LSB | 0.74 LSB | 0.82 LSB | model |
+| SNDR, 5th percentile of 200 mismatch instances | 59.06 dB | 59.21 dB | 58.94 dB | model, blocks at each corner |
+| peak INL, 95th percentile | 0.77 LSB | 0.77 LSB | 0.80 LSB | model, blocks at each corner |
 | analog power at 5 MS/s (avdd and vref) | 94.7 uW | 88.7 uW | 106.1 uW | sine |
 | worst calibrated DC code error | 1 LSB | 0 LSB | 0 LSB | dc_codes |
 | full scale, differential | 1.87 Vpp | 1.88 Vpp | 1.86 Vpp | dc_codes, volts per weight |
@@ -103,8 +104,8 @@ node, with the top-plate strips shielded from the bottom-plate tracks by vss lin
 A comparator threshold of more than a few W0 pushes the MCTs of the smallest bits beyond the
 d-DAC range in either pattern polarity, because little redundancy lies below them. Those bits
 then keep their nominal weights, which the MIM matching holds to about 0.1%, and cal_nominal
-tells you which. In the model at tt with a 3.5 mV offset sigma this happened for bit 0 in 74 of
-200 instances, bit 1 in 45, bit 2 in 45 and bit 3 in 5, and no instance raised cal_fault (model
+tells you which. In the model at tt with a 2.96 mV offset sigma this happened for bit 0 in 56 of
+200 instances, bit 1 in 28, bit 2 in 29 and bit 3 in 1, and no instance raised cal_fault (model
 bench, tt, on the extracted array's weights). The 5th-percentile SNDR was still 59.1 dB.
 
 The specification's bench offers a 2 Vpp input. With top-plate sampling on a 1.0 V reference the

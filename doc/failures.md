@@ -170,3 +170,18 @@ the boost capacitor through vin and dropped the held plate by about 100 mV, thou
 end-of-window figure still passed. A small capacitor now kicks the PMOS off as sample_b
 rises, a keeper holds it off while the gate is low, and the bottom plate is emptied only
 after the gate has fallen.
+
+## Model bench stopped after its runs at tt
+The first model bench with its block figures simulated at its own corner finished every
+block run and all 200 instances at tt, then stopped while it added the front end's sine error,
+because that sum returned a single float for an array of SNDRs. The sndr and inl rows were not
+measured. The records of that run gave 59.07 dB and 0.771 LSB when evaluated by hand. The sum
+now returns an array and has its own test, and the rerun printed 59.06 dB and 0.771 LSB (model
+bench, tt, extracted array).
+
+## Comparator input-pair fault aimed at SNDR
+A comparator input pair of 2 um by 0.15 um a side gives a 15.9 mV offset sigma and 456 uV of
+noise in the model bench at tt. Its 5th-percentile SNDR fell to 55.91 dB, only 0.09 dB under
+the row, while the INL row read 11.2 LSB, because offsets beyond the d-DAC's range left bits
+0 to 7 at nominal weights in many instances. The planted fault now names the INL row, which
+it misses at tt and ff_hot by 11.2 and 11.3 LSB (model bench on a patched copy, ss_cold not run).
