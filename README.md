@@ -81,7 +81,11 @@ near-Nyquist sine onto the extracted array. The sine error is what a three-param
 leaves on 16 held samples. It holds the front end's distortion and settling and the
 simulator's own error (it read 71 to 80 uV at tt in runs of slightly different decks), and it
 costs 0.03 to 0.15 dB. Quantization, bit settling and the comparator are not in it. The model
-bench takes about 10 CPU minutes a corner, most of it in the comparator-on-DAC deck. In
+bench takes about 10 CPU minutes a corner (9 to 12 on this machine under load), most of it in
+the comparator-on-DAC deck. The dc_codes bench runs the same block decks for its model codes,
+about 9 CPU minutes a corner beside its 14 minutes of transistor transient, and the
+comparator_pair_small fault reruns the model bench at three corners, so the model's parts add
+about 85 CPU minutes to a CI run. In
 dc_codes the model's nominal instance, with one calibration repeat as on transistors, read
 codes 54, 236, 420, 603, 786 and 969 against the controller's 53, 237, 420, 604, 787 and 970.
 
