@@ -6,13 +6,10 @@ import re
 import sys
 import time as clock
 
-import numpy
-
 import wholechip
-from wholechip import PERIOD, FRAME
+from wholechip import COMMON_MODE, PERIOD, FRAME
 from ovecal import netlist, weights
 
-COMMON_MODE = 0.9
 UNITS = (1, 2, 3, 6, 11, 20)
 STEPS_PER_W0 = 15.5
 CHECKED_BITS = (4, 5, 10, 11)
@@ -141,12 +138,10 @@ def schedule(vdd, lsb_volts):
 
 
 def main():
-    run_folder = wholechip.folder()
-    vdd = float(wholechip.setting("vdd"))
-    vref = float(wholechip.setting("vref", "1.0"))
+    bench = wholechip.setup()
+    run_folder, total = bench.run_folder, bench.total
+    vdd, vref = bench.corner.vdd, bench.corner.vref
     cells_path = wholechip.setting("netlist")
-    nominal_weights, _ = wholechip.dac_weights(cells_path)
-    total = nominal_weights.sum() - 32 * nominal_weights[0]
     lsb_volts = total * 0.975 * vref / 1023
 
     conversions, searches = schedule(vdd, lsb_volts)

@@ -13,7 +13,6 @@ from wholechip import FRAME
 
 FRACTIONS = (-0.9, -0.54, -0.18, 0.18, 0.54, 0.9)
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
-COMMON_MODE = 0.9
 PROBES = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
 
 
@@ -42,29 +41,14 @@ def model_codes(run_folder, corner, levels):
 
 
 def main():
-    run_folder = wholechip.folder()
-    corner = wholechip.Corner.from_environment()
+    bench = wholechip.setup()
+    run_folder, corner, bit_weights, total = bench.run_folder, bench.corner, bench.bit_weights, bench.total
     vdd, vref = corner.vdd, corner.vref
-    bit_weights, step = wholechip.dac_weights(wholechip.setting("netlist"))
-    total = bit_weights.sum() - 32 * bit_weights[0]
     print(f"netlist weights in W0: {numpy.round(bit_weights / bit_weights[0], 3).tolist()}", flush=True)
 
     # place each level over two frames, starting before the first conversion
-    half_scale = 0.5 * total * vref * 0.975
-    levels = [fraction * half_scale for fraction in FRACTIONS]
-    points = ["0 0"]
-    for n, level in enumerate(levels):
-        start = FIRST_CONVERSION - FRAME / 2 + n * 2 * FRAME
-        points += [f"{start:.4e} {points[-1].split()[1]}", f"{start + 1e-9:.4e} {level / 2:.6f}"]
-    stop = FIRST_CONVERSION + (2 * len(levels) + 1) * FRAME
-    plus = " ".join(f"{p.split()[0]} {COMMON_MODE + float(p.split()[1]):.6f}" for p in points)
-    minus = " ".join(f"{p.split()[0]} {COMMON_MODE - float(p.split()[1]):.6f}" for p in points)
-    stimulus = wholechip.supplies(vdd, vref) + f"""
-vinp_source inp_source 0 pwl({plus})
-rinp inp_source vinp 100
-vinn_source inn_source 0 pwl({minus})
-rinn inn_source vinn 100
-""" + wholechip.instance()
+    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, FIRST_CONVERSION)
+    stimulus = wholechip.supplies(vdd, vref) + wholechip.inputs(plus, minus) + wholechip.instance()
     saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
     control = f"""
 .control
@@ -92,7 +76,7 @@ wrdata dc_codes.txt {saves}
     errors, netlist_errors = [], []
     for n, level in enumerate(levels):
         conversion = found[2 * n + 1]
-        ideal = min(max(round(511.5 + 1023.0 * level / (scale * total)), 0), 1023)
+        ideal = wholechip.ideal_code(level, scale, total)
         raw = numpy.array(conversion["raw"], dtype=float)
         weighted = (float(numpy.dot(raw, bit_weights)) - sum(bit_weights[i] for i in wholechip.SAMPLE_BITS)
                     + bit_weights[0] / 2)

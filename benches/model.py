@@ -739,6 +739,14 @@ def main():
     total = spectrum.with_added_error(sndr, blocks.sine_amplitude, blocks.sine_error)
     total_nominal = spectrum.with_added_error(sndr_nominal, blocks.sine_amplitude, blocks.sine_error)
 
+    # keep every instance's figures and instance 0's linearity for the datasheet's plots
+    numpy.savetxt(run_folder / "instances.txt", numpy.column_stack([numpy.arange(INSTANCES), total, inl, fault]),
+                  fmt=["%d", "%.4f", "%.4f", "%d"], header="instance sndr_db inl_lsb cal_fault")
+    codes = numpy.array(records.read_codes(records_folder / "instance000_codes.txt"))
+    dnl0, inl0 = linearity.histogram_dnl_inl(codes[SINE_COUNT:])
+    numpy.savetxt(run_folder / "linearity.txt", numpy.column_stack([numpy.arange(len(dnl0)), dnl0, inl0]),
+                  fmt=["%d", "%.4f", "%.4f"], header="code dnl_lsb inl_lsb")
+
     print(f"sndr_db = {numpy.percentile(total, 5):.3f}")
     print(f"inl_lsb = {numpy.percentile(inl, 95):.3f}")
     print(f"cal_fault_rate = {fault.mean():.4f}")

@@ -4,47 +4,30 @@
 import sys
 import time as clock
 
-import numpy
-
 import wholechip
 from wholechip import PERIOD, FRAME
 
 FRACTIONS = (-0.7, 0.05, 0.7)
 RISE = 1.0e-6
 RELEASE = 2.0e-6
-COMMON_MODE = 0.9
 PROBES = ["top_p", "top_n", "sample", "done", "cal_busy", "cal_fault"] + wholechip.RAW + wholechip.CODE + wholechip.NOMINAL
 
 
 def main():
-    run_folder = wholechip.folder()
-    vdd = float(wholechip.setting("vdd"))
-    vref = float(wholechip.setting("vref", "1.0"))
-    bit_weights, step = wholechip.dac_weights(wholechip.setting("netlist"))
-    total = bit_weights.sum() - 32 * bit_weights[0]
+    bench = wholechip.setup()
+    run_folder, bit_weights, total = bench.run_folder, bench.bit_weights, bench.total
+    vdd, vref = bench.corner.vdd, bench.corner.vref
     first = wholechip.FIRST_CONVERSION + RELEASE - wholechip.RESET_RELEASE
     print(f"supplies rise over {RISE * 1e6:.1f} us, reset is released at {RELEASE * 1e6:.1f} us, "
           f"first conversion near {first * 1e6:.2f} us", flush=True)
 
     # hold each level for two frames from half a frame before the first conversion
-    half_scale = 0.5 * total * vref * 0.975
-    levels = [fraction * half_scale for fraction in FRACTIONS]
-    points = [(0.0, 0.0)]
-    for n, level in enumerate(levels):
-        start = first - FRAME / 2 + n * 2 * FRAME
-        points += [(start, points[-1][1]), (start + 1e-9, level / 2)]
-    stop = first + (2 * len(levels) + 1) * FRAME
-    plus = " ".join(f"{t:.4e} {COMMON_MODE + v:.6f}" for t, v in points)
-    minus = " ".join(f"{t:.4e} {COMMON_MODE - v:.6f}" for t, v in points)
+    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, first)
 
     # The controller's output bridges swing to the final supply during the ramp, because d_cosim
     # has no supply pin. The kit buffers behind them see only gate voltage, so nothing conducts.
-    stimulus = wholechip.supplies(vdd, vref, ramp=(RISE, RELEASE)) + f"""
-vinp_source inp_source 0 pwl({plus})
-rinp inp_source vinp 100
-vinn_source inn_source 0 pwl({minus})
-rinn inn_source vinn 100
-""" + wholechip.instance(latch_set=False)
+    stimulus = (wholechip.supplies(vdd, vref, ramp=(RISE, RELEASE)) + wholechip.inputs(plus, minus)
+                + wholechip.instance(latch_set=False))
     saves = " ".join(wholechip.probe(name) if name in wholechip.CORE_NETS else f"v({name})" for name in PROBES)
 
     # start every node at zero, with no operating point
@@ -79,7 +62,7 @@ wrdata ramp_start.txt {saves}
     errors = []
     for n, level in enumerate(levels):
         conversion = found[2 * n + 1]
-        ideal = min(max(round(511.5 + 1023.0 * level / (scale * total)), 0), 1023)
+        ideal = wholechip.ideal_code(level, scale, total)
         errors.append(conversion["code"] - ideal)
         print(f"input {level * 1e3:8.2f} mV: ideal {ideal:5d}, controller {conversion['code']:5d}", flush=True)
 

@@ -8,35 +8,29 @@ import time as clock
 import numpy
 
 import wholechip
-from wholechip import FRAME
+from wholechip import COMMON_MODE, FRAME
 from ovecal import spectrum
 
 SAMPLES = 32
 CYCLES = 15
 LEVEL_DBFS = -0.5
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
-COMMON_MODE = 0.9
 PROBES = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
 
 
 def main():
-    run_folder = wholechip.folder()
-    vdd = float(wholechip.setting("vdd"))
-    vref = float(wholechip.setting("vref", "1.0"))
-    bit_weights, _ = wholechip.dac_weights(wholechip.setting("netlist"))
-    total = bit_weights.sum() - 32 * bit_weights[0]
+    bench = wholechip.setup()
+    run_folder, bit_weights, total = bench.run_folder, bench.bit_weights, bench.total
+    vdd, vref = bench.corner.vdd, bench.corner.vref
 
     # amplitude from the netlist full scale; the fitted volts per weight below refers it exactly
     estimate = 0.975 * vref
     amplitude = 10 ** (LEVEL_DBFS / 20) * total * estimate / 2
     frequency = CYCLES / SAMPLES / FRAME
     stop = FIRST_CONVERSION + (SAMPLES + 2) * FRAME
-    stimulus = wholechip.supplies(vdd, vref) + f"""
-vinp_source inp_source 0 sin({COMMON_MODE} {amplitude / 2:.6f} {frequency:.6e})
-rinp inp_source vinp 100
-vinn_source inn_source 0 sin({COMMON_MODE} {-amplitude / 2:.6f} {frequency:.6e})
-rinn inn_source vinn 100
-""" + wholechip.instance()
+    stimulus = wholechip.supplies(vdd, vref) + wholechip.inputs(
+        f"sin({COMMON_MODE} {amplitude / 2:.6f} {frequency:.6e})",
+        f"sin({COMMON_MODE} {-amplitude / 2:.6f} {frequency:.6e})") + wholechip.instance()
     saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
     control = f"""
 .control

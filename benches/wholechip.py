@@ -21,6 +21,7 @@ RESET_RELEASE = 40e-9
 FIRST_CONVERSION = 4.1701e-6
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 SAMPLE_BITS = (11, 7, 2)
+COMMON_MODE = 0.9
 RAW = [f"raw{i}" for i in range(12)]
 CODE = [f"code{i}" for i in range(10)]
 NOMINAL = [f"cal_nominal{i}" for i in range(12)]
@@ -232,6 +233,58 @@ def dac_weights(cells_path):
     """Differential bit weights and the d-DAC step from the capacitances in the netlist of the array."""
     capacitors = netlist.read_capacitors(pathlib.Path(cells_path).read_text(), subckt="ovecal_cdac_array")
     return weights.array_weights(capacitors)
+
+
+@dataclasses.dataclass
+class Setup:
+    """What every whole-circuit bench starts from: its run folder, its corner and the netlist's weights."""
+    run_folder: pathlib.Path
+    corner: Corner
+    bit_weights: numpy.ndarray
+    step: float
+
+    @property
+    def total(self):
+        """The weight between the first and last transitions, which 1023 codes span."""
+        return self.bit_weights.sum() - 32 * self.bit_weights[0]
+
+
+def setup():
+    corner = Corner.from_environment()
+    bit_weights, step = dac_weights(setting("netlist"))
+    return Setup(folder(), corner, bit_weights, step)
+
+
+def inputs(plus, minus):
+    """The differential input, each side from its own source through 100 ohm."""
+    return f"""
+vinp_source inp_source 0 {plus}
+rinp inp_source vinp 100
+vinn_source inn_source 0 {minus}
+rinn inn_source vinn 100
+"""
+
+
+def dc_levels(fractions, total, vref, first):
+    """Differential levels at fractions of half scale, each held for two frames from half a frame before first.
+
+    Returns the levels in volts, the two sides' PWL sources and the time at which the last
+    conversion has finished.
+    """
+    half_scale = 0.5 * total * vref * 0.975
+    levels = [fraction * half_scale for fraction in fractions]
+    points = [(0.0, 0.0)]
+    for n, level in enumerate(levels):
+        start = first - FRAME / 2 + n * 2 * FRAME
+        points += [(start, points[-1][1]), (start + 1e-9, level / 2)]
+    plus = " ".join(f"{t:.4e} {COMMON_MODE + v:.6f}" for t, v in points)
+    minus = " ".join(f"{t:.4e} {COMMON_MODE - v:.6f}" for t, v in points)
+    return levels, f"pwl({plus})", f"pwl({minus})", first + (2 * len(levels) + 1) * FRAME
+
+
+def ideal_code(level, volts_per_weight, total):
+    """The code of an ideal converter with this run's full scale."""
+    return min(max(round(511.5 + 1023.0 * level / (volts_per_weight * total)), 0), 1023)
 
 
 def conversions(time, values, vdd, first_after=0.0):
