@@ -12,9 +12,10 @@ export SDC_FILE = $(FLOW_DIR)/ovecal_ctrl.sdc
 # The flow unsets SDC_FILE before clock tree synthesis, so the hook reads it under its own name.
 export OVECAL_SDC = $(SDC_FILE)
 
-# Synthesis
+# Synthesis, with every adder kept to its own operands. Shared adders took
+# muxes into their inputs, and the step sum then needed 16 ns at the slow corner.
 export SYNTH_HDL_FRONTEND = slang
-export SYNTH_ARGS = -noabc
+export SYNTH_ARGS = -noabc -noshare
 
 # Leave adders to abc. The platform's half and full adder mapping, followed by
 # abc's speed script, left a combinational loop through a ha_1 cell here, which
@@ -44,6 +45,10 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
+
+# Repair setup with margin at the tree, because routing adds about 0.3 ns to the
+# longest adders at the slow corner and the repair after global routing is skipped
+export SETUP_SLACK_MARGIN = 0.3
 
 # Skip the repair after global routing, which spent two minutes on paths it
 # could not close. Slew and load are repaired with margin at placement instead.

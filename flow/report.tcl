@@ -59,3 +59,23 @@ foreach {name path_delay filter} [list \
   puts $figures "$name [join $found { }]"
 }
 close $figures
+
+# Clock port to each analog control pin, earliest and latest, for the whole-circuit benches
+proc clock_to_pin {ports path_delay} {
+  set found {}
+  foreach end [find_timing_paths -to $ports -path_delay $path_delay -group_path_count 1000 -endpoint_path_count 4] {
+    if {![regexp {^\S+ \S+ \S+ clk ([v^])} [[$end path] tag] -> mark]} { error "no launching edge of clk at [get_full_name [$end pin]]" }
+    set edge [expr {$mark eq "^" ? "rise" : "fall"}]
+    lappend found [expr {[sta::time_sta_ui [$end data_arrival_time]] - [sta::time_sta_ui [[sta::find_clock clk] time $edge]]}]
+  }
+  if {![llength $found]} { error "$::corner: no $path_delay path to [get_full_name [lindex $ports 0]]" }
+  return [format %.3f [tcl::mathfunc::[dict get {max max min min} $path_delay] {*}$found]]
+}
+set delays [open $::env(REPORTS_DIR)/7_clock_to_pins_$corner.txt w]
+set mean [format %.3f [mean_clock_arrival clk]]
+puts $delays "registers $mean $mean"
+foreach {name pattern} {b {b[*]} dd {dd[*]} dd_en dd_en sample sample seq seq clk_cmp clk_cmp} {
+  set ports [get_ports $pattern]
+  puts $delays "$name [clock_to_pin $ports min] [clock_to_pin $ports max]"
+}
+close $delays

@@ -53,7 +53,20 @@ for corner in slow fast; do
   while read -r name slack from to; do
     printf '  %-16s %8s ns  %s -> %s\n' "$name" "$slack" "$from" "$to"
   done < "$reports/7_timing_$corner.txt"
+  [[ -s $reports/7_clock_to_pins_$corner.txt ]] || fail "timing at $corner wrote no clock-to-pin delays"
+  while read -r name early late; do
+    printf '  clock to %-8s %6s to %6s ns\n' "$name" "$early" "$late"
+  done < "$reports/7_clock_to_pins_$corner.txt"
 done
+
+# Hold the comparator clock to the least delay that the loop budget lets the DAC settle in
+early=$(python3 "$root/flow/loop_budget.py" --get trial.clock_to_clk_cmp_early)
+least=$(awk '$1 == "clk_cmp" { clk_cmp = $2 } $1 == "registers" { mean = $2 }
+  END { if (clk_cmp != "" && mean != "") printf "%.3f", clk_cmp - mean }' "$reports/7_clock_to_pins_slow.txt")
+[[ -n $least ]] || fail "no clk_cmp delay at the slow corner"
+awk -v least="$least" -v early="$early" 'BEGIN { exit !(least >= early) }' \
+  || fail "clk_cmp leaves $least ns after the registers' clock at the slow corner, before the budget's $early ns"
+echo "flow: clk_cmp leaves at least $least ns after the registers' clock at the slow corner"
 
 # Take the worst of both corners
 figure() {
@@ -75,9 +88,9 @@ logged=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n
 # Report the antenna check that closes the route stage
 antennas=$(grep -o 'Found [0-9]* net violations' "$logs/5_2_route.log" | tail -n 1 | grep -o '[0-9]\+' || true)
 [[ -n $antennas ]] || fail "no antenna check in 5_2_route.log"
-echo "flow: $antennas nets break the antenna rule"
 
 echo "flow: done in $((SECONDS - start)) s"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $markers"
+echo "antenna_violations = $antennas"

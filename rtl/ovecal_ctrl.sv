@@ -22,6 +22,7 @@ module ovecal_ctrl #(
 );
 
   localparam int LOG_REPEATS = $clog2(REPEATS);
+  localparam int COUNT_BITS = LOG_REPEATS + 1;
   localparam int W = 24;
   localparam int FRACTION = 25;
   localparam int DISCARD_FRAMES = 2;
@@ -42,6 +43,11 @@ module ovecal_ctrl #(
   typedef enum logic [2:0] {
     CAL_DISCARD, CAL_OFFSET, CAL_GAP, CAL_MCT, CAL_SCALE, CAL_DONE
   } cal_t;
+
+  typedef enum logic [3:0] {
+    WORK_IDLE, WORK_CLEAR, WORK_SUM, WORK_MEAN, WORK_MEASURE, WORK_DECIDE, WORK_STORE,
+    WORK_DIVISOR, WORK_TRIPLE, WORK_DIVIDE, WORK_BASE, WORK_READY
+  } work_t;
 
   function automatic logic [W-1:0] nominal(input logic [3:0] index);
     logic [W-1:0] count;
@@ -74,43 +80,38 @@ module ovecal_ctrl #(
   logic        mirror;
   logic [3:0]  slots;
   logic [3:0]  top_bit;
-  logic [11:0] bits;
-  logic [4:0]  search;
 
   // Calibration state
   cal_t        cal_state;
   logic [4:0]  repeat_count;
   logic [1:0]  discard_count;
-  logic signed [W+4:0] frame_sum;
-  logic signed [W+4:0] repeat_sum;
-  logic [4:0]  edge_count;
   logic [W-1:0] weight [12];
   logic signed [W+4:0] offset;
   logic [11:0] out_of_range;
   logic [4:0]  low_code [2];
   logic        low_mirror;
   logic [W+4:0] weight_total;
-  kind_t       last_kind;
-  logic [3:0]  last_target;
-  logic        last_mirror;
-  logic        finalize;
   logic        scale_ready;
 
   // Output shaping registers
   logic        seq_rise;
   logic        seq_fall;
-  logic        cmp_toggle_fall;
-  logic        cmp_toggle_rise;
+  logic        comparing;
   logic        sample_fall;
 
-  assign b = bits ^ {12{mirror}};
-  assign dd = mirror ? ~search : search;
   assign seq = seq_rise & ~seq_fall;
-  assign clk_cmp = cmp_toggle_fall ^ cmp_toggle_rise;
+  assign clk_cmp = ~clk & comparing;
   assign sample = sample_fall;
   assign cal_busy = (cal_state != CAL_DONE);
   assign cal_nominal = out_of_range;
   assign cal_fault = |out_of_range[11:6];
+
+  // Pattern and search code as the SAR sees them; b and dd carry them mirrored
+  logic [11:0] bits;
+  logic [4:0]  search;
+
+  assign bits = b ^ {12{mirror}};
+  assign search = dd ^ {5{mirror}};
 
   // Slot decoding
   logic        calibrating;
@@ -119,7 +120,6 @@ module ovecal_ctrl #(
   logic        slot_is_bit;
   logic [3:0]  slot_bit;
   logic [2:0]  slot_search_bit;
-  logic        decision;
   logic        frame_end;
   logic        step_done;
 
@@ -132,21 +132,13 @@ module ovecal_ctrl #(
   assign frame_end = (phase == frame_length - 5'd1);
   assign step_done = calibrating && (repeat_count == 5'(REPEATS - 1));
 
-  // A mirrored frame sees the comparator inverted.
-  assign decision = cmp ^ mirror;
-
-  // Frame sum term of the running slot when its trial is kept
-  logic [W-1:0] slot_weight;
-  logic signed [W+4:0] slot_term;
-  logic signed [W+4:0] frame_total;
-
-  assign slot_weight = (kind == KIND_OFFSET) ? nominal(slot_bit) : weight[slot_bit];
-  assign slot_term = slot_is_bit ? $signed({5'b0, slot_weight}) : $signed(29'd16 << slot_search_bit);
-  assign frame_total = frame_sum + ((in_trials && decision) ? slot_term : '0);
-
-  // Bits and search code with the last decision applied
+  // Bits and search code with the running decision applied, for the model's calibration records.
+  // The logic never uses them, because cmp may reach only flip-flops.
+  logic        decision;
   logic [11:0] bits_final;
   logic [4:0]  search_final;
+
+  assign decision = cmp ^ mirror;
 
   always_comb begin
     bits_final = bits;
@@ -199,39 +191,133 @@ module ovecal_ctrl #(
   // wrong z0 from 7.5 steps away would end the search at code 31. Its residue is then near 8 or 23.5.
   logic [W+4:0] offset_magnitude;
 
-  assign offset_magnitude = offset[W+4] ? 29'(-offset) : 29'(offset);
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      offset_magnitude <= '0;
       low_code[0] <= '0;
       low_code[1] <= '0;
       low_mirror <= 1'b0;
-    end else if (cal_state == CAL_GAP) begin
-      low_code[0] <= code_limit(offset_magnitude + 29'd8);
-      low_code[1] <= (offset_magnitude < 29'd112) ? 5'd0 : code_limit(offset_magnitude - 29'd112);
-      low_mirror <= offset[W+4];
+    end else begin
+      offset_magnitude <= offset[W+4] ? 29'(-offset) : 29'(offset);
+      if (cal_state == CAL_GAP) begin
+        low_code[0] <= code_limit(offset_magnitude + 29'd8);
+        low_code[1] <= (offset_magnitude < 29'd112) ? 5'd0 : code_limit(offset_magnitude - 29'd112);
+        low_mirror <= offset[W+4];
+      end
     end
   end
 
   logic [4:0] next_sample_code;
-  logic [4:0] last_sample_code;
 
   assign next_sample_code = (next_target < 4'd2) ? low_code[next_target[0]] : MCT_CODE;
-  assign last_sample_code = (last_target < 4'd2) ? low_code[last_target[0]] : MCT_CODE;
 
   // Mirror choice of bits 2 to 11 from the residue that nominal weights predict
-  logic signed [W+4:0] residue_base;
-  logic signed [W+4:0] residue_normal;
-  logic signed [W+4:0] residue_limit;
+  // It is formed for the target after the running one, a step ahead of its first frame.
+  logic [3:0]  coming_target;
+  logic signed [W+4:0] coming_nominal;
+  logic signed [W+4:0] coming_residue;
+  logic signed [W+4:0] coming_limit;
+  logic        coming_mirror;
 
-  assign residue_base = $signed({5'b0, nominal(next_target)}) + $signed(29'(16 * (int'(MCT_CODE) - int'(TRIAL_CODE))));
-  assign residue_normal = residue_base - offset;
-  assign residue_limit = $signed({5'b0, nominal_below(next_target)}) + $signed(29'd352);
+  assign coming_target = target + 4'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      coming_nominal <= '0;
+      coming_residue <= '0;
+      coming_limit <= '0;
+      coming_mirror <= 1'b0;
+    end else begin
+      coming_nominal <= $signed({5'b0, nominal(coming_target)}) + $signed(29'(16 * (int'(MCT_CODE) - int'(TRIAL_CODE))));
+      coming_limit <= $signed({5'b0, nominal_below(coming_target)}) + $signed(29'd352);
+      coming_residue <= coming_nominal - offset;
+      coming_mirror <= coming_residue < -$signed(29'd112) || coming_residue > coming_limit;
+    end
+  end
+
   assign next_mirror = (next_kind == KIND_MCT)
                      && ((next_target < 4'd2) ? low_mirror
-                         : (residue_normal < -$signed(29'd112) || residue_normal > residue_limit));
+                         : (next_target == target) ? mirror : coming_mirror);
+
+  // Next pattern and search code, except the one that the comparator decides
+  logic [11:0] bits_next;
+  logic [4:0]  search_next;
+  logic        mirror_next;
+  logic [11:0] bit_decided;
+  logic [4:0]  search_decided;
+
+  always_comb begin
+    bits_next = bits;
+    search_next = search;
+    mirror_next = mirror;
+    bit_decided = '0;
+    search_decided = '0;
+    if (frame_end) begin
+      mirror_next = next_mirror;
+      case (next_kind)
+        KIND_OFFSET: begin
+          bits_next = 12'b0000_0010_0000;
+          search_next = 5'd16;
+        end
+        KIND_MCT: begin
+          bits_next = 12'd1 << next_target;
+          search_next = next_sample_code;
+        end
+        default: begin
+          bits_next = SAMPLE_PATTERN;
+          search_next = 5'd16;
+        end
+      endcase
+    end else begin
+      if (in_trials) begin
+        for (int i = 0; i < 12; i++) bit_decided[i] = slot_is_bit && (slot_bit == 4'(i));
+        for (int i = 0; i < 5; i++) search_decided[i] = !slot_is_bit && (slot_search_bit == 3'(i));
+      end
+
+      if (kind == KIND_CONVERT && phase == 5'd3) begin
+        bits_next = 12'b1000_0000_0000;
+      end else if (calibrating && phase == 5'd5) begin
+        if (kind == KIND_MCT) bits_next[target] = 1'b0;
+        if (slots != '0) bits_next[top_bit] = 1'b1;
+        search_next = (slots == '0) ? 5'd16 : TRIAL_CODE;
+      end else if (in_trials) begin
+        if (slot + 4'd1 < slots) bits_next[slot_bit - 4'd1] = 1'b1;
+        else if (slot + 4'd1 == slots) search_next = 5'd16;
+        else if (slot + 4'd1 - slots < 4'd5) search_next[3'd4 - 3'(slot + 4'd1 - slots)] = 1'b1;
+      end
+    end
+  end
+
+  // SAR register
+  // A trial bit holds 1 in the pattern, so the decided bit of the mirrored pattern on b or dd is the
+  // comparator's output itself. Every other bit loads its next value, mirror applied.
+  logic [11:0] b_next;
+  logic [4:0]  dd_next;
+
+  assign b_next = bits_next ^ {12{mirror_next}};
+  assign dd_next = search_next ^ {5{mirror_next}};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      b <= SAMPLE_PATTERN;
+      dd <= 5'd16;
+    end else begin
+      for (int i = 0; i < 12; i++) b[i] <= bit_decided[i] ? cmp : b_next[i];
+      for (int i = 0; i < 5; i++) dd[i] <= search_decided[i] ? cmp : dd_next[i];
+    end
+  end
 
   // Frame sequencer
+  logic [11:0] closed_b;
+  logic [4:0]  closed_dd;
+  logic        closed_decision;
+  logic        closed;
+  logic        closed_first;
+  logic        closed_last;
+  kind_t       last_kind;
+  logic [3:0]  last_target;
+  logic        last_mirror;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= '0;
@@ -241,35 +327,37 @@ module ovecal_ctrl #(
       mirror <= 1'b0;
       slots <= 4'd12;
       top_bit <= 4'd11;
-      bits <= SAMPLE_PATTERN;
-      search <= 5'd16;
-      frame_sum <= '0;
-      repeat_sum <= '0;
-      edge_count <= '0;
       repeat_count <= '0;
       discard_count <= '0;
       cal_state <= CAL_DISCARD;
+      closed_b <= '0;
+      closed_dd <= '0;
+      closed_decision <= 1'b0;
+      closed <= 1'b0;
+      closed_first <= 1'b0;
+      closed_last <= 1'b0;
       last_kind <= KIND_IDLE;
       last_target <= '0;
       last_mirror <= 1'b0;
-      finalize <= 1'b0;
       seq_rise <= 1'b0;
       dd_en <= 1'b1;
     end else begin
-      finalize <= 1'b0;
+      closed <= 1'b0;
       seq_rise <= 1'b0;
+      closed_decision <= cmp;
+      mirror <= mirror_next;
 
       if (frame_end) begin
         // close the running frame
+        closed <= 1'b1;
+        closed_b <= b;
+        closed_dd <= dd;
+        closed_first <= (repeat_count == '0);
+        closed_last <= step_done;
         last_kind <= kind;
         last_target <= target;
         last_mirror <= mirror;
-        finalize <= step_done;
-        if (calibrating) begin
-          repeat_sum <= ((repeat_count == '0) ? '0 : repeat_sum) + frame_total;
-          edge_count <= ((repeat_count == '0) ? 5'd0 : edge_count) + {4'd0, (&search_final) | ~(|search_final)};
-          repeat_count <= step_done ? '0 : repeat_count + 5'd1;
-        end
+        if (calibrating) repeat_count <= step_done ? '0 : repeat_count + 5'd1;
         if (kind == KIND_DISCARD && cal_state == CAL_DISCARD) discard_count <= discard_count + 2'd1;
         cal_state <= next_cal_state;
 
@@ -277,29 +365,21 @@ module ovecal_ctrl #(
         phase <= '0;
         kind <= next_kind;
         target <= next_target;
-        mirror <= next_mirror;
-        frame_sum <= '0;
         seq_rise <= 1'b1;
         dd_en <= (next_cal_state != CAL_SCALE) && (next_cal_state != CAL_DONE);
         case (next_kind)
           KIND_OFFSET: begin
             frame_length <= 5'd17;
-            bits <= 12'b0000_0010_0000;
-            search <= 5'd16;
             slots <= 4'd6;
             top_bit <= 4'd5;
           end
           KIND_MCT: begin
             frame_length <= 5'd11 + {1'b0, next_target};
-            bits <= 12'd1 << next_target;
-            search <= next_sample_code;
             slots <= next_target;
             top_bit <= next_target - 4'd1;
           end
           default: begin
             frame_length <= 5'd16;
-            bits <= SAMPLE_PATTERN;
-            search <= 5'd16;
             slots <= 4'd12;
             top_bit <= 4'd11;
           end
@@ -309,167 +389,403 @@ module ovecal_ctrl #(
 
         // equalize again once the sampling switches are open, for a clock and a half
         if (calibrating && (phase == 5'd3 || phase == 5'd4)) seq_rise <= 1'b1;
-
-        // register the decision of the running slot
-        if (in_trials) begin
-          frame_sum <= frame_total;
-          if (!decision) begin
-            if (slot_is_bit) bits[slot_bit] <= 1'b0;
-            else search[slot_search_bit] <= 1'b0;
-          end
-        end
-
-        // set the next trial
-        if (kind == KIND_CONVERT && phase == 5'd3) begin
-          bits <= 12'b1000_0000_0000;
-        end else if (calibrating && phase == 5'd5) begin
-          if (kind == KIND_MCT) bits[target] <= 1'b0;
-          if (slots != '0) bits[top_bit] <= 1'b1;
-          search <= (slots == '0) ? 5'd16 : TRIAL_CODE;
-        end else if (in_trials) begin
-          if (slot + 4'd1 < slots) bits[slot_bit - 4'd1] <= 1'b1;
-          else if (slot + 4'd1 == slots) search <= 5'd16;
-          else search[3'd4 - 3'(slot + 4'd1 - slots)] <= 1'b1;
-        end
       end
     end
   end
 
-  // Weights, offset and range flags of a finished step
-  // A search that ends at code 0 or 31 was clipped. A bit is out of range once a quarter of its
-  // repeats (at least one) were clipped, because a clipped mean is biased toward the window. Noise
-  // alone clips an occasional repeat of a centred search, which must not raise cal_fault.
-  logic signed [W+4:0] repeat_mean;
-  logic signed [W+4:0] measured;
-  logic        clipped;
+  // Pattern and search code of the frame closed a clock ago, its last decision included
+  // Calibration frames end on the search's lowest bit and conversions on bit 0, unmirrored.
+  logic [11:0] closed_bits;
+  logic [4:0]  closed_search;
 
-  assign repeat_mean = (repeat_sum + $signed(29'(REPEATS / 2))) >>> LOG_REPEATS;
-  assign measured = repeat_mean + $signed(29'd8) - $signed({20'b0, last_sample_code, 4'b0})
-                  + (last_mirror ? -offset : offset);
-  assign clipped = edge_count >= 5'(CLIP_LIMIT);
+  assign closed_bits = (last_kind == KIND_CONVERT) ? {closed_b[11:1], closed_decision}
+                                                   : closed_b ^ {12{last_mirror}};
+  assign closed_search = {closed_dd[4:1], closed_decision} ^ {5{last_mirror}};
+
+  // Kept trials of a calibration step: a count for each bit, the sum of the search codes, and
+  // the searches that ended at code 0 or 31
+  logic [COUNT_BITS-1:0] kept_count [12];
+  logic [LOG_REPEATS+5:0] search_total;
+  logic [4:0]  edge_count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      for (int i = 0; i < 12; i++) kept_count[i] <= '0;
+      search_total <= '0;
+      edge_count <= '0;
+    end else if (closed && (last_kind == KIND_OFFSET || last_kind == KIND_MCT)) begin
+      for (int i = 0; i < 12; i++)
+        kept_count[i] <= (closed_first ? '0 : kept_count[i]) + COUNT_BITS'(closed_bits[i]);
+      search_total <= (closed_first ? '0 : search_total) + (LOG_REPEATS+6)'(closed_search);
+      edge_count <= (closed_first ? 5'd0 : edge_count) + {4'd0, (&closed_search) | ~(|closed_search)};
+    end
+  end
+
+  // Carry-save reduction of up to 16 operands to two
+  localparam int WIDE = 46;
+
+  function automatic logic [1:0][WIDE-1:0] carry_save(input logic [15:0][WIDE-1:0] operand, input int count);
+    logic [15:0][WIDE-1:0] rows;
+    logic [15:0][WIDE-1:0] next_rows;
+    int left;
+    int kept;
+    rows = operand;
+    left = count;
+    while (left > 2) begin
+      kept = 0;
+      next_rows = '0;
+      for (int k = 0; k + 2 < left; k += 3) begin
+        next_rows[kept] = rows[k] ^ rows[k+1] ^ rows[k+2];
+        next_rows[kept+1] = ((rows[k] & rows[k+1]) | (rows[k] & rows[k+2]) | (rows[k+1] & rows[k+2])) << 1;
+        kept += 2;
+      end
+      for (int k = left - left % 3; k < left; k++) begin
+        next_rows[kept] = rows[k];
+        kept++;
+      end
+      rows = next_rows;
+      left = kept;
+    end
+    carry_save = rows[1:0];
+  endfunction
+
+  // Step arithmetic, once the last frame of a calibration step is counted: the sum of the kept
+  // weights, its mean over the repeats, the offset or the measured weight, its store, and after
+  // bit 11 the divisor and the scale factor, each in clocks of its own
+  // A search that ends at code 0 or 31 was clipped. A bit is out of range once a quarter of its
+  // repeats (at least one) were clipped, because a clipped mean is biased toward the window. Noise
+  // alone clips an occasional repeat of a centred search, which must not raise cal_fault.
+  work_t       work;
+  kind_t       step_kind;
+  logic [3:0]  step_target;
+  logic        step_mirror;
+  logic        step_clipped;
+  logic [3:0]  term;
+  logic [3:0]  terms;
+  logic signed [W+4:0] step_sum;
+  logic signed [W+4:0] correction;
+  logic signed [W+4:0] repeat_mean;
+  logic signed [W+4:0] measured;
+  logic        store_nominal;
+  logic [W+4:0] store_value;
+  logic [4:0]  step_sample_code;
+
+  assign terms = (step_kind == KIND_OFFSET) ? 4'd6 : step_target;
+  assign step_sample_code = (step_target < 4'd2) ? low_code[step_target[0]] : MCT_CODE;
+
+  // Weight times count of one bit a clock: fetch, reduce to two rows, accumulate
+  logic [W-1:0] fetched_weight;
+  logic [COUNT_BITS-1:0] fetched_count;
+  logic        fetched;
+  logic [1:0][WIDE-1:0] term_rows;
+  logic        term_ready;
+  logic [1:0][WIDE-1:0] term_next;
+  logic signed [W+4:0] term_total;
+
+  always_comb begin
+    logic [15:0][WIDE-1:0] operand;
+    logic [1:0][WIDE-1:0] reduced;
+    operand = '0;
+    for (int j = 0; j < COUNT_BITS; j++)
+      if (fetched_count[j]) operand[j] = WIDE'(fetched_weight) << j;
+    term_next = carry_save(operand, COUNT_BITS);
+
+    operand = '0;
+    operand[0] = WIDE'(step_sum);
+    operand[2:1] = term_rows;
+    reduced = carry_save(operand, 3);
+    term_total = (W+5)'(reduced[0] + reduced[1]);
+  end
+
+  // Scale factor K = 1023 * 2^FRACTION / (sum of weights - 32 W0), by restoring division two
+  // quotient bits a clock
+  logic [W+4:0] divisor;
+  logic [W+6:0] divisor_triple;
+  logic [35:0]  divide_numerator;
+  logic [W+4:0] divide_remainder;
+  logic [4:0]   divide_count;
+  logic [16:0]  scale;
+  logic [W+6:0] divide_shifted;
+  logic [W+7:0] divide_less [3];
+
+  assign divide_shifted = {divide_remainder, divide_numerator[35:34]};
+  assign divide_less[0] = {1'b0, divide_shifted} - {3'b0, divisor};
+  assign divide_less[1] = {1'b0, divide_shifted} - {2'b0, divisor, 1'b0};
+  assign divide_less[2] = {1'b0, divide_shifted} - {1'b0, divisor_triple};
+
+  // Conversion base: offset and half of W0, less the sampled pattern
+  // The terms are added a pair a clock, and settle while K is divided.
+  logic signed [W+4:0] base_offset;
+  logic [W+4:0] base_pattern;
+  logic [W+4:0] base_sampled;
+  logic signed [W+4:0] conversion_base;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      base_offset <= '0;
+      base_pattern <= '0;
+      base_sampled <= '0;
+      conversion_base <= '0;
+    end else begin
+      base_offset <= offset + $signed({6'b0, weight[0][W-1:1]});
+      base_pattern <= {5'b0, weight[11]} + {5'b0, weight[7]};
+      base_sampled <= base_pattern + {5'b0, weight[2]};
+      conversion_base <= base_offset - $signed(base_sampled);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      work <= WORK_IDLE;
+      step_kind <= KIND_IDLE;
+      step_target <= '0;
+      step_mirror <= 1'b0;
+      step_clipped <= 1'b0;
+      term <= '0;
+      fetched_weight <= '0;
+      fetched_count <= '0;
+      fetched <= 1'b0;
+      term_rows <= '0;
+      term_ready <= 1'b0;
+      step_sum <= '0;
+      store_nominal <= 1'b0;
+      store_value <= '0;
+      correction <= '0;
+      repeat_mean <= '0;
+      measured <= '0;
       for (int j = 0; j < 12; j++) weight[j] <= nominal(4'(j));
       offset <= '0;
       out_of_range <= '0;
       weight_total <= '0;
-    end else if (finalize) begin
-      if (last_kind == KIND_OFFSET) begin
-        offset <= $signed({5'b0, nominal(4'd5)}) + $signed(29'd248) - repeat_mean;
-      end else if (clipped || measured <= 0) begin
-        out_of_range[last_target] <= 1'b1;
-        weight[last_target] <= nominal(last_target);
-        weight_total <= weight_total + {5'b0, nominal(last_target)};
-      end else begin
-        weight[last_target] <= measured[W-1:0];
-        weight_total <= weight_total + measured;
-      end
-    end
-  end
-
-  // Scale factor K = 1023 * 2^FRACTION / (sum of weights - 32 W0), by restoring division
-  logic [W+4:0] divisor;
-  logic [35:0]  divide_numerator;
-  logic [36:0]  divide_remainder;
-  logic [36:0]  divide_trial;
-  logic [5:0]   divide_count;
-  logic [16:0]  scale;
-
-  assign divisor = weight_total - ({5'b0, weight[0]} << 5);
-  assign divide_trial = {divide_remainder[35:0], divide_numerator[35]} - {8'b0, divisor};
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      divide_count <= '0;
+      divisor <= '0;
+      divisor_triple <= '0;
       divide_numerator <= '0;
       divide_remainder <= '0;
+      divide_count <= '0;
       scale <= '0;
       scale_ready <= 1'b0;
-    end else if (cal_state == CAL_SCALE && !scale_ready) begin
-      if (divide_count == '0) begin
-        divide_numerator <= 36'd1023 << FRACTION;
-        divide_remainder <= '0;
-        divide_count <= 6'd1;
-      end else if (divide_count <= 6'd36) begin
-        if (!divide_trial[36]) begin
-          divide_remainder <= divide_trial;
-          scale <= {scale[15:0], 1'b1};
-        end else begin
-          divide_remainder <= {divide_remainder[35:0], divide_numerator[35]};
-          scale <= {scale[15:0], 1'b0};
+    end else begin
+      case (work)
+        WORK_IDLE:
+          if (closed && closed_last) begin
+            work <= WORK_CLEAR;
+            step_kind <= last_kind;
+            step_target <= last_target;
+            step_mirror <= last_mirror;
+          end
+
+        // start from the search codes, scaled to sixteenths
+        WORK_CLEAR: begin
+          step_sum <= $signed((W+5)'({search_total, 4'b0}));
+          step_clipped <= edge_count >= 5'(CLIP_LIMIT);
+          correction <= $signed(step_mirror ? ~offset : offset) + $signed(step_mirror ? 29'd9 : 29'd8);
+          term <= '0;
+          fetched <= 1'b0;
+          term_ready <= 1'b0;
+          if (terms == '0) work <= WORK_MEAN;
+          else work <= WORK_SUM;
         end
-        divide_numerator <= divide_numerator << 1;
-        divide_count <= divide_count + 6'd1;
-      end else begin
-        scale_ready <= 1'b1;
-      end
+
+        // add each bit's weight times its count, the last two clocks after the last fetch
+        WORK_SUM: begin
+          fetched_weight <= (step_kind == KIND_OFFSET) ? nominal(term) : weight[term];
+          fetched_count <= kept_count[term];
+          fetched <= term < terms;
+          term_rows <= term_next;
+          term_ready <= fetched;
+          if (term_ready) step_sum <= term_total;
+          term <= term + 4'd1;
+          if (term == terms + 4'd1) work <= WORK_MEAN;
+        end
+
+        WORK_MEAN: begin
+          repeat_mean <= (step_sum + $signed(29'(REPEATS / 2))) >>> LOG_REPEATS;
+          correction <= correction - $signed({20'b0, step_sample_code, 4'b0});
+          work <= WORK_MEASURE;
+        end
+
+        WORK_MEASURE: begin
+          if (step_kind == KIND_OFFSET) begin
+            offset <= $signed({5'b0, nominal(4'd5)}) + $signed(29'd248) - repeat_mean;
+            work <= WORK_IDLE;
+          end else begin
+            measured <= repeat_mean + correction;
+            work <= WORK_DECIDE;
+          end
+        end
+
+        WORK_DECIDE: begin
+          store_nominal <= step_clipped || measured <= 0;
+          store_value <= (step_clipped || measured <= 0) ? {5'b0, nominal(step_target)} : measured;
+          work <= WORK_STORE;
+        end
+
+        WORK_STORE: begin
+          if (store_nominal) out_of_range[step_target] <= 1'b1;
+          weight[step_target] <= store_value[W-1:0];
+          weight_total <= weight_total + store_value;
+          if (step_target == 4'd11) work <= WORK_DIVISOR;
+          else work <= WORK_IDLE;
+        end
+
+        WORK_DIVISOR: begin
+          divisor <= weight_total - ({5'b0, weight[0]} << 5);
+          work <= WORK_TRIPLE;
+        end
+
+        WORK_TRIPLE: begin
+          divisor_triple <= {2'b0, divisor} + {1'b0, divisor, 1'b0};
+          divide_numerator <= 36'd1023 << FRACTION;
+          divide_remainder <= '0;
+          divide_count <= '0;
+          work <= WORK_DIVIDE;
+        end
+
+        // A zero divisor gives the quotient digit 3 throughout, as one bit a clock would.
+        WORK_DIVIDE: begin
+          if (!divide_less[2][W+7]) begin
+            divide_remainder <= divide_less[2][W+4:0];
+            scale <= {scale[14:0], 2'd3};
+          end else if (!divide_less[1][W+7]) begin
+            divide_remainder <= divide_less[1][W+4:0];
+            scale <= {scale[14:0], 2'd2};
+          end else if (!divide_less[0][W+7]) begin
+            divide_remainder <= divide_less[0][W+4:0];
+            scale <= {scale[14:0], 2'd1};
+          end else begin
+            divide_remainder <= divide_shifted[W+4:0];
+            scale <= {scale[14:0], 2'd0};
+          end
+          divide_numerator <= divide_numerator << 2;
+          divide_count <= divide_count + 5'd1;
+          if (divide_count == 5'd17) work <= WORK_READY;
+        end
+
+        WORK_READY: scale_ready <= 1'b1;
+
+        default: work <= WORK_IDLE;
+      endcase
     end
   end
 
-  // Conversion sum: kept weights less the sampled pattern, plus the comparator threshold.
-  // Half of W0 is added because the last residue lies between 0 and W0.
-  logic signed [W+4:0] conversion_sum;
+  // Conversion result
+  // The kept weights and the base are reduced to two rows a clock after the frame and added the
+  // next clock. The sum is multiplied by K four bits a clock in carry-save form, and the product is
+  // added, rounded and clamped in clocks of its own.
+  // Half of W0 in the base centres the code, because the last residue lies between 0 and W0.
+  localparam int PRODUCT_STEPS = 5;
+
+  logic [1:0][WIDE-1:0] sum_rows;
+  logic            sum_valid;
   logic signed [W+4:0] conversion_total;
+  logic            total_valid;
+  logic [11:0]     product_raw;
+  logic signed [WIDE-1:0] product_operand;
+  logic [19:0]     product_scale;
+  logic [1:0][WIDE-1:0] product_rows;
+  logic [2:0]      product_count;
+  logic            product_busy;
+  logic            product_added;
+  logic signed [WIDE-1:0] product;
+  logic            product_valid;
+  logic signed [WIDE-1:0] product_rounded;
+  logic            rounded_valid;
+  logic [1:0][WIDE-1:0] conversion_rows;
+  logic [1:0][WIDE-1:0] product_next;
 
-  assign conversion_total = conversion_sum + ((in_trials && decision) ? $signed({5'b0, weight[slot_bit]}) : '0);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      conversion_sum <= '0;
-    end else if (kind == KIND_CONVERT) begin
-      if (phase == 5'd3)
-        conversion_sum <= offset + $signed({6'b0, weight[0][W-1:1]})
-                          - ($signed({5'b0, weight[11]}) + $signed({5'b0, weight[7]}) + $signed({5'b0, weight[2]}));
-      else if (in_trials)
-        conversion_sum <= conversion_total;
-    end
+  always_comb begin
+    logic [15:0][WIDE-1:0] operand;
+    operand = '0;
+    operand[0] = WIDE'(conversion_base);
+    for (int i = 0; i < 12; i++)
+      if (closed_bits[i]) operand[i+1] = WIDE'(weight[i]);
+    conversion_rows = carry_save(operand, 13);
   end
 
-  // Product with the scale factor, two bits a clock, then rounding and clamping
-  logic signed [W+21:0] product;
-  logic signed [W+21:0] product_operand;
-  logic signed [W+21:0] product_rounded;
-  logic [17:0]  product_scale;
-  logic [3:0]   product_count;
-  logic         product_busy;
-  logic [11:0]  product_raw;
-
-  assign product_rounded = (product >>> FRACTION) + 46'sd512;
+  always_comb begin
+    logic [15:0][WIDE-1:0] operand;
+    operand = '0;
+    operand[1:0] = product_rows;
+    for (int j = 0; j < 4; j++)
+      if (product_scale[j]) operand[j+2] = product_operand << j;
+    product_next = carry_save(operand, 6);
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      product <= '0;
+      sum_rows <= '0;
+      sum_valid <= 1'b0;
+      conversion_total <= '0;
+      total_valid <= 1'b0;
+      product_raw <= '0;
       product_operand <= '0;
       product_scale <= '0;
+      product_rows <= '0;
       product_count <= '0;
       product_busy <= 1'b0;
-      product_raw <= '0;
+      product_added <= 1'b0;
+      product <= '0;
+      product_valid <= 1'b0;
+      product_rounded <= '0;
+      rounded_valid <= 1'b0;
       raw <= '0;
       code <= '0;
       done <= 1'b0;
     end else begin
+      sum_valid <= 1'b0;
+      total_valid <= 1'b0;
+      product_added <= 1'b0;
+      product_valid <= 1'b0;
+      rounded_valid <= 1'b0;
       done <= 1'b0;
-      if (frame_end && kind == KIND_CONVERT) begin
-        product_operand <= 46'(conversion_total);
-        product_raw <= bits_final;
-        product_scale <= {1'b0, scale};
-        product <= '0;
+
+      // reduce the kept weights
+      if (closed && last_kind == KIND_CONVERT) begin
+        sum_rows <= conversion_rows;
+        product_raw <= closed_bits;
+        sum_valid <= 1'b1;
+      end
+
+      // add them
+      if (sum_valid) begin
+        conversion_total <= (W+5)'(sum_rows[0] + sum_rows[1]);
+        total_valid <= 1'b1;
+      end
+
+      if (total_valid) begin
+        product_operand <= WIDE'(conversion_total);
+        product_scale <= {3'b0, scale};
+        product_rows <= '0;
         product_count <= '0;
         product_busy <= 1'b1;
-      end else if (product_busy) begin
-        if (product_count < 4'd9) begin
-          product <= product + (product_scale[0] ? product_operand : '0)
-                             + (product_scale[1] ? (product_operand <<< 1) : '0);
-          product_operand <= product_operand <<< 2;
-          product_scale <= product_scale >> 2;
-          product_count <= product_count + 4'd1;
-        end else begin
-          code <= (product_rounded < 0) ? 10'd0 : (product_rounded > 46'sd1023) ? 10'd1023 : product_rounded[9:0];
-          raw <= product_raw;
-          done <= 1'b1;
+      end
+
+      // multiply
+      if (product_busy) begin
+        product_rows <= product_next;
+        product_operand <= product_operand <<< 4;
+        product_scale <= product_scale >> 4;
+        product_count <= product_count + 3'd1;
+        if (product_count == 3'(PRODUCT_STEPS - 1)) begin
           product_busy <= 1'b0;
+          product_added <= 1'b1;
         end
+      end
+
+      if (product_added) begin
+        product <= $signed(product_rows[0] + product_rows[1]);
+        product_valid <= 1'b1;
+      end
+
+      if (product_valid) begin
+        product_rounded <= (product >>> FRACTION) + 46'sd512;
+        rounded_valid <= 1'b1;
+      end
+
+      if (rounded_valid) begin
+        code <= (product_rounded < 0) ? 10'd0 : (product_rounded > 46'sd1023) ? 10'd1023 : product_rounded[9:0];
+        raw <= product_raw;
+        done <= 1'b1;
       end
     end
   end
@@ -479,17 +795,18 @@ module ovecal_ctrl #(
     if (!rst_n) begin
       sample_fall <= 1'b0;
       seq_fall <= 1'b0;
-      cmp_toggle_fall <= 1'b0;
     end else begin
       sample_fall <= (kind != KIND_IDLE) && (phase == 5'd1 || phase == 5'd2);
       seq_fall <= seq_rise && !(calibrating && phase == 5'd4);
-      if (in_trials) cmp_toggle_fall <= ~cmp_toggle_fall;
     end
   end
 
+  // The comparator clock is the low clock phase of each trial, gated by a register that the
+  // rising edge sets, so it leaves a clock tree leaf and not a flip-flop.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) cmp_toggle_rise <= 1'b0;
-    else cmp_toggle_rise <= cmp_toggle_fall;
+    if (!rst_n) comparing <= 1'b0;
+    else comparing <= !frame_end && (in_trials || (kind == KIND_CONVERT && phase == 5'd3)
+                                     || (calibrating && phase == 5'd5));
   end
 
 endmodule
