@@ -46,7 +46,7 @@ module ovecal_ctrl #(
 
   typedef enum logic [3:0] {
     WORK_IDLE, WORK_CLEAR, WORK_SUM, WORK_MEAN, WORK_MEASURE, WORK_DECIDE, WORK_STORE,
-    WORK_DIVISOR, WORK_TRIPLE, WORK_DIVIDE, WORK_BASE, WORK_READY
+    WORK_DIVISOR, WORK_TRIPLE, WORK_DIVIDE, WORK_READY
   } work_t;
 
   function automatic logic [W-1:0] nominal(input logic [3:0] index);
@@ -106,7 +106,7 @@ module ovecal_ctrl #(
   assign cal_nominal = out_of_range;
   assign cal_fault = |out_of_range[11:6];
 
-  // Pattern and search code as the SAR sees them; b and dd carry them mirrored
+  // Pattern and search code as the SAR sees them, which b and dd carry mirrored
   logic [11:0] bits;
   logic [4:0]  search;
 
@@ -221,16 +221,17 @@ module ovecal_ctrl #(
 
   assign coming_target = target + 4'd1;
 
+  ovecal_settling_add #(.WIDTH(W+5), .SUBTRACT(1)) add_coming_residue (.clk, .rst_n, .a(coming_nominal), .b(offset),
+                                                                       .sum(coming_residue));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       coming_nominal <= '0;
-      coming_residue <= '0;
       coming_limit <= '0;
       coming_mirror <= 1'b0;
     end else begin
       coming_nominal <= $signed({5'b0, nominal(coming_target)}) + $signed(29'(16 * (int'(MCT_CODE) - int'(TRIAL_CODE))));
       coming_limit <= $signed({5'b0, nominal_below(coming_target)}) + $signed(29'd352);
-      coming_residue <= coming_nominal - offset;
       coming_mirror <= coming_residue < -$signed(29'd112) || coming_residue > coming_limit;
     end
   end
@@ -243,15 +244,15 @@ module ovecal_ctrl #(
   logic [11:0] bits_next;
   logic [4:0]  search_next;
   logic        mirror_next;
-  logic [11:0] bit_decided;
-  logic [4:0]  search_decided;
+  logic [11:0] trial_bits;
+  logic [4:0]  trial_search;
 
   always_comb begin
     bits_next = bits;
     search_next = search;
     mirror_next = mirror;
-    bit_decided = '0;
-    search_decided = '0;
+    trial_bits = '0;
+    trial_search = '0;
     if (frame_end) begin
       mirror_next = next_mirror;
       case (next_kind)
@@ -269,41 +270,69 @@ module ovecal_ctrl #(
         end
       endcase
     end else begin
-      if (in_trials) begin
-        for (int i = 0; i < 12; i++) bit_decided[i] = slot_is_bit && (slot_bit == 4'(i));
-        for (int i = 0; i < 5; i++) search_decided[i] = !slot_is_bit && (slot_search_bit == 3'(i));
-      end
-
       if (kind == KIND_CONVERT && phase == 5'd3) begin
         bits_next = 12'b1000_0000_0000;
+        trial_bits[11] = 1'b1;
       end else if (calibrating && phase == 5'd5) begin
         if (kind == KIND_MCT) bits_next[target] = 1'b0;
-        if (slots != '0) bits_next[top_bit] = 1'b1;
+        if (slots != '0) begin
+          bits_next[top_bit] = 1'b1;
+          trial_bits[top_bit] = 1'b1;
+        end else begin
+          trial_search[4] = 1'b1;
+        end
         search_next = (slots == '0) ? 5'd16 : TRIAL_CODE;
       end else if (in_trials) begin
-        if (slot + 4'd1 < slots) bits_next[slot_bit - 4'd1] = 1'b1;
-        else if (slot + 4'd1 == slots) search_next = 5'd16;
-        else if (slot + 4'd1 - slots < 4'd5) search_next[3'd4 - 3'(slot + 4'd1 - slots)] = 1'b1;
+        if (slot + 4'd1 < slots) begin
+          bits_next[slot_bit - 4'd1] = 1'b1;
+          trial_bits[slot_bit - 4'd1] = 1'b1;
+        end else if (slot + 4'd1 == slots) begin
+          search_next = 5'd16;
+          trial_search[4] = 1'b1;
+        end else if (slot + 4'd1 - slots < 4'd5) begin
+          search_next[3'd4 - 3'(slot + 4'd1 - slots)] = 1'b1;
+          trial_search[3'd4 - 3'(slot + 4'd1 - slots)] = 1'b1;
+        end
       end
     end
   end
 
   // SAR register
   // A trial bit holds 1 in the pattern, so the decided bit of the mirrored pattern on b or dd is the
-  // comparator's output itself. Every other bit loads its next value, mirror applied.
+  // comparator's output itself. Every other bit loads its next value, mirror applied. The bit to
+  // decide is registered as its trial is set, and the multiplexer is written as two kept NAND
+  // terms, so that synthesis, which takes cmp for an early input, cannot fold cmp into the
+  // next-state logic.
+  logic [11:0] bit_decided;
+  logic [4:0]  search_decided;
+  logic        closing_next;
   logic [11:0] b_next;
   logic [4:0]  dd_next;
+  (* keep *) logic [11:0] b_taken_n;
+  (* keep *) logic [11:0] b_held_n;
+  (* keep *) logic [4:0]  dd_taken_n;
+  (* keep *) logic [4:0]  dd_held_n;
 
+  assign closing_next = !frame_end && (phase + 5'd2 == frame_length);
   assign b_next = bits_next ^ {12{mirror_next}};
   assign dd_next = search_next ^ {5{mirror_next}};
+  assign b_taken_n = ~(bit_decided & {12{cmp}});
+  assign b_held_n = ~(~bit_decided & b_next);
+  assign dd_taken_n = ~(search_decided & {5{cmp}});
+  assign dd_held_n = ~(~search_decided & dd_next);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      bit_decided <= '0;
+      search_decided <= '0;
       b <= SAMPLE_PATTERN;
       dd <= 5'd16;
     end else begin
-      for (int i = 0; i < 12; i++) b[i] <= bit_decided[i] ? cmp : b_next[i];
-      for (int i = 0; i < 5; i++) dd[i] <= search_decided[i] ? cmp : dd_next[i];
+      // the frame's last decision goes to the closing registers, not to b or dd
+      bit_decided <= closing_next ? '0 : trial_bits;
+      search_decided <= closing_next ? '0 : trial_search;
+      b <= ~(b_taken_n & b_held_n);
+      dd <= ~(dd_taken_n & dd_held_n);
     end
   end
 
@@ -514,25 +543,20 @@ module ovecal_ctrl #(
   assign divide_less[2] = {1'b0, divide_shifted} - {1'b0, divisor_triple};
 
   // Conversion base: offset and half of W0, less the sampled pattern
-  // The terms are added a pair a clock, and settle while K is divided.
-  logic signed [W+4:0] base_offset;
+  // Its terms hold still once the weights are stored, and it settles while K is divided.
+  logic [W+4:0] base_offset;
   logic [W+4:0] base_pattern;
   logic [W+4:0] base_sampled;
   logic signed [W+4:0] conversion_base;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      base_offset <= '0;
-      base_pattern <= '0;
-      base_sampled <= '0;
-      conversion_base <= '0;
-    end else begin
-      base_offset <= offset + $signed({6'b0, weight[0][W-1:1]});
-      base_pattern <= {5'b0, weight[11]} + {5'b0, weight[7]};
-      base_sampled <= base_pattern + {5'b0, weight[2]};
-      conversion_base <= base_offset - $signed(base_sampled);
-    end
-  end
+  ovecal_settling_add #(.WIDTH(W+5)) add_base_offset (.clk, .rst_n, .a(offset), .b({6'b0, weight[0][W-1:1]}),
+                                                      .sum(base_offset));
+  ovecal_settling_add #(.WIDTH(W+5)) add_base_pattern (.clk, .rst_n, .a({5'b0, weight[11]}), .b({5'b0, weight[7]}),
+                                                       .sum(base_pattern));
+  ovecal_settling_add #(.WIDTH(W+5)) add_base_sampled (.clk, .rst_n, .a(base_pattern), .b({5'b0, weight[2]}),
+                                                       .sum(base_sampled));
+  ovecal_settling_add #(.WIDTH(W+5), .SUBTRACT(1)) add_conversion_base (.clk, .rst_n, .a(base_offset),
+                                                                        .b(base_sampled), .sum(conversion_base));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -790,7 +814,7 @@ module ovecal_ctrl #(
     end
   end
 
-  // Falling-edge controls: sampling switches, S_eq release, comparator clock
+  // Falling-edge controls: sampling switches and S_eq release
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sample_fall <= 1'b0;
@@ -801,12 +825,47 @@ module ovecal_ctrl #(
     end
   end
 
-  // The comparator clock is the low clock phase of each trial, gated by a register that the
-  // rising edge sets, so it leaves a clock tree leaf and not a flip-flop.
+  // Comparator clock: the low clock phase of each trial, gated by a register that the rising edge
+  // sets. A gate on the clock leaves a flip-flop's clock-to-output delay out of the comparator's
+  // half of the loop, which at the slow corner has no time for it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) comparing <= 1'b0;
     else comparing <= !frame_end && (in_trials || (kind == KIND_CONVERT && phase == 5'd3)
                                      || (calibrating && phase == 5'd5));
+  end
+
+endmodule
+
+// Adder of operands that hold still, in two halves a clock apart
+
+module ovecal_settling_add #(
+  parameter int WIDTH = 29,
+  parameter bit SUBTRACT = 1'b0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] a,
+  input  logic [WIDTH-1:0] b,
+  output logic [WIDTH-1:0] sum
+);
+
+  localparam int LOW = WIDTH / 2;
+
+  logic [WIDTH-1:0] addend;
+  logic             carry;
+
+  assign addend = SUBTRACT ? ~b : b;
+
+  // The upper half takes the lower half's carry a clock late, so the sum is right two clocks after
+  // the operands last moved.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sum <= '0;
+      carry <= 1'b0;
+    end else begin
+      {carry, sum[LOW-1:0]} <= {1'b0, a[LOW-1:0]} + {1'b0, addend[LOW-1:0]} + (LOW+1)'(SUBTRACT);
+      sum[WIDTH-1:LOW] <= a[WIDTH-1:LOW] + addend[WIDTH-1:LOW] + (WIDTH-LOW)'(carry);
+    end
   end
 
 endmodule
