@@ -170,3 +170,40 @@ the boost capacitor through vin and dropped the held plate by about 100 mV, thou
 end-of-window figure still passed. A small capacitor now kicks the PMOS off as sample_b
 rises, a keeper holds it off while the gate is low, and the bottom plate is emptied only
 after the gate has fallen.
+
+## Controller setup at the slow corner
+The first controller took each comparator decision through 29-bit adders in the same half clock
+and missed setup by 19.1 ns at the slow corner (ss, -40 C, 1.60 V, 5% derate). Each attempt
+below is a whole run of flow/run.sh on the rebuilt controller, whose decisions go straight into
+the SAR register and whose sums are formed after each frame.
+
+| attempt | change | setup_slack_ns (slow) | hold_slack_ns |
+|---|---|---|---|
+| 1 | clk_cmp from a flip-flop and an XOR gate, cmp budget 4.9 ns after the falling edge (comparator 2.9 ns) | -4.07 | 0.82 |
+| 2 | no adder sharing in synthesis, the step arithmetic in clocks of its own, clk_cmp gated from the clock, cmp budget 4.5 ns (comparator 2.7 ns) | -0.54 | 0.14 |
+| 3 | as 2, the gate's clock moved to its enable register's leaf | flow stopped (EST-0104) | |
+| 4 | as 3, with the wires estimated again after the move | -0.03 | 0.16 |
+| 5 | adders of still operands in two halves a clock apart, a buf_1 before the gate | -0.69 | 0.14 |
+| 6 | the bit to decide registered, the SAR multiplexer as two kept NAND terms, DAC budget 1.8 ns | -0.04 | 0.16 |
+
+Attempt 1 showed that the comparator's half of the loop cannot close with clk_cmp from a
+flip-flop at this corner: 1.5 ns from the clock to the clk_cmp pin, 0.74 ns in the core's two kit
+buffers, 1.56 ns from cmp to the SAR register with its setup time, and the comparator's 2.6 ns at
+ss_cold add to 6.4 ns against the 6.15 ns that half a clock leaves. Its worst path (-4.07 ns)
+went through an adder that synthesis shared between the step sum and the weight total, with
+multiplexers in front of it.
+
+In attempt 2 the tree builder gave the gate a tree of its own from the root, so clk_cmp left
+1.3 ns before the registers' clock and the DAC would have had 3.6 ns instead of 5 ns to settle.
+Its -0.54 ns was the gate's enable timed as data to the pin, which the low clock masks.
+
+In attempt 4 clk_cmp left 0.27 ns after the registers' clock at the slow corner, short of the
+budget's 0.5 ns, and a 29-bit adder of the conversion base missed by 0.03 ns. The adders whose
+operands hold still now add in two halves a clock apart, and a buf_1 delays the gate's clock.
+
+In attempt 5 synthesis, which takes cmp for an early input, folded it four gates deep into the
+next-state logic of dd[3] (-0.69 ns). With the select registered and the multiplexer kept as two
+NAND gates, cmp reaches the SAR register through two gates. Attempt 6 then missed only on the four
+DAC outputs that reset to 1 (b[11], b[7], b[2] and dd[4]), whose set flip-flops need 1.5 ns from
+clock to output. The budget gives them 1.9 ns, which the DAC can afford because clk_cmp left at
+least 0.525 ns after the registers' clock in that run and the budget now counts 0.5 ns.
