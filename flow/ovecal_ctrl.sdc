@@ -26,7 +26,7 @@ set_input_delay {*}$outside -min 6.25 [get_ports cmp]
 set_input_delay {*}$outside 2 [get_ports {rst_n start}]
 
 # DAC controls, settled 1.9 ns after the clock edge. The comparator clock reaches the
-# comparator no earlier than 7.1 ns, which leaves the DAC 5.1 ns to settle.
+# comparator no earlier than 7.05 ns, which leaves the DAC 5.05 ns to settle.
 set_output_delay {*}$outside 10.6 [get_ports {b[*] dd[*] dd_en}]
 
 # The seq pulse rises from a rising-edge register and falls from a falling-edge one, and each

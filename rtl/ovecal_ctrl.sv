@@ -851,20 +851,23 @@ module ovecal_settling_add #(
 
   localparam int LOW = WIDTH / 2;
 
+  logic [WIDTH-1:0] augend;
   logic [WIDTH-1:0] addend;
   logic             carry;
 
-  assign addend = SUBTRACT ? ~b : b;
-
-  // The upper half takes the lower half's carry a clock late, so the sum is right two clocks after
-  // the operands last moved.
+  // The operands are registered first, away from their other loads, and the upper half takes the
+  // lower half's carry a clock late, so the sum is right three clocks after the operands last moved.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      augend <= '0;
+      addend <= '0;
       sum <= '0;
       carry <= 1'b0;
     end else begin
-      {carry, sum[LOW-1:0]} <= {1'b0, a[LOW-1:0]} + {1'b0, addend[LOW-1:0]} + (LOW+1)'(SUBTRACT);
-      sum[WIDTH-1:LOW] <= a[WIDTH-1:LOW] + addend[WIDTH-1:LOW] + (WIDTH-LOW)'(carry);
+      augend <= a;
+      addend <= SUBTRACT ? ~b : b;
+      {carry, sum[LOW-1:0]} <= {1'b0, augend[LOW-1:0]} + {1'b0, addend[LOW-1:0]} + (LOW+1)'(SUBTRACT);
+      sum[WIDTH-1:LOW] <= augend[WIDTH-1:LOW] + addend[WIDTH-1:LOW] + (WIDTH-LOW)'(carry);
     end
   end
 

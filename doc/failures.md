@@ -185,6 +185,7 @@ the SAR register and whose sums are formed after each frame.
 | 4 | as 3, with the wires estimated again after the move | -0.03 | 0.16 |
 | 5 | adders of still operands in two halves a clock apart, a buf_1 before the gate | -0.69 | 0.14 |
 | 6 | the bit to decide registered, the SAR multiplexer as two kept NAND terms, DAC budget 1.8 ns | -0.04 | 0.16 |
+| 7 | DAC budget 1.9 ns, least clk_cmp 0.5 ns | -0.001 | 0.17 |
 
 Attempt 1 showed that the comparator's half of the loop cannot close with clk_cmp from a
 flip-flop at this corner: 1.5 ns from the clock to the clk_cmp pin, 0.74 ns in the core's two kit
@@ -206,4 +207,9 @@ next-state logic of dd[3] (-0.69 ns). With the select registered and the multipl
 NAND gates, cmp reaches the SAR register through two gates. Attempt 6 then missed only on the four
 DAC outputs that reset to 1 (b[11], b[7], b[2] and dd[4]), whose set flip-flops need 1.5 ns from
 clock to output. The budget gives them 1.9 ns, which the DAC can afford because clk_cmp left at
-least 0.525 ns after the registers' clock in that run and the budget now counts 0.5 ns.
+least 0.525 ns after the registers' clock in that run and the budget counted 0.5 ns.
+
+Attempt 7 missed by 0.001 ns on a half adder of the conversion base, whose operand registers
+also feed the conversion's carry-save tree, and clk_cmp left 0.455 ns after the registers' clock.
+The settling adders now register their operands first, and the budget counts 0.45 ns, which
+still leaves the DAC 5.05 ns.
