@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy
 
@@ -92,8 +93,33 @@ def top_level(path, run_folder):
     link.symlink_to(library)
     text = (ROOT / "spice" / "ovecal.spice").read_text()
     text = text.replace("$ROOT/build/cosim/ovecal_ctrl_cosim.so", "./ovecal_ctrl.so")
-    path.write_text(text)
+    path.write_text(output_delays() + text)
     return path
+
+
+def budget_delays():
+    """The controller's clock-to-pin delays that the loop budget allows, in seconds.
+
+    Every corner gets the budget's figures, which the flow holds at the slow corner, so the
+    benches see the latest edges that the routed controller may give.
+    """
+    path = ROOT / "flow" / "loop_budget.toml"
+    try:
+        table = tomllib.loads(path.read_text())
+        delays = {
+            "delay_sample": table["switches"]["clock_to_sample"],
+            "delay_seq": table["switches"]["clock_to_seq"],
+            "delay_clk_cmp": table["decision"]["clock_to_clk_cmp"],
+            "delay_dac": table["trial"]["clock_to_dac"],
+        }
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the loop budget {path} gives no output delays: {error}")
+    return {name: value * 1e-9 for name, value in delays.items()}
+
+
+def output_delays():
+    """The budget's delays as parameters of the top level."""
+    return "".join(f".param {name}={value:.4g}\n" for name, value in budget_delays().items())
 
 
 def supplies(vdd, vref, ripple=None, ramp=None):
@@ -319,10 +345,13 @@ def volts_per_weight(time, values, conversion, bit_weights, vref):
     raw = conversion["raw"]
     sampled = numpy.array([1.0 if i in SAMPLE_BITS else 0.0 for i in range(12)])
     rows, measured = [], []
+    # read each residue 0.5 ns before the comparator clock, which the controller's delays move
+    delays = budget_delays()
+    lead = delays["delay_clk_cmp"] - delays["delay_sample"] - 0.5e-9
     for k in range(12):
         bit = 11 - k
         pattern = numpy.array([raw[i] if i > bit else (1.0 if i == bit else 0.0) for i in range(12)])
-        when = conversion["instant"] + (k + 1) * PERIOD - 0.5e-9
+        when = conversion["instant"] + (k + 1) * PERIOD + lead
         difference = at(time, values["top_p"], when) - at(time, values["top_n"], when)
         rows.append([1.0, -float(numpy.dot(pattern - sampled, bit_weights))])
         measured.append(difference)

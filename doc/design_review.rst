@@ -173,8 +173,13 @@ waveforms of its sign-off run.
    * - V4
      - major
      - The controller's setup slack is -18.8 ns at the slow corner.
-     - Not mended yet. The restructured controller is the next step.
-     - flow_setup, listed in signoff/pending
+     - Mended. cmp reaches the SAR register through two gates, the next trial is precomputed,
+       and b and dd come from flip-flops. The weighted sums are formed after each frame in
+       carry-save form, and every calibration step, the division and the product get whole
+       clocks. One loop-budget table (flow/loop_budget.toml) writes the SDC, sets the comparator
+       row to 2.7 ns and gives the whole-circuit benches the controller's output delays.
+     - flow_setup and flow_hold rows; flow_clk_cmp_early row; test_loop_budget; the
+       whole-circuit benches run with the budget's output delays
    * - V5
      - major
      - The logic bench could not fail on an unknown code, and ten controller mutants survived
@@ -198,8 +203,8 @@ waveforms of its sign-off run.
    * - V7
      - minor
      - The flow prints the antenna count without a figure.
-     - Not mended yet, with the controller's flow.
-     - listed in signoff/pending
+     - Mended. The flow prints antenna_violations beside route_violations.
+     - flow_routing and flow_antennas rows
    * - V8
      - minor
      - The switch's boosted node reaches 3.07 V at ff_hot, with edges of up to 2.2 V across

@@ -25,9 +25,9 @@ set_input_delay {*}$outside -min 6.25 [get_ports cmp]
 # Reset and start from the modem logic
 set_input_delay {*}$outside 2 [get_ports {rst_n start}]
 
-# DAC controls, settled 1.9 ns after the clock edge. The comparator clock reaches the
-# comparator no earlier than 7.05 ns, which leaves the DAC 5.05 ns to settle.
-set_output_delay {*}$outside 10.6 [get_ports {b[*] dd[*] dd_en}]
+# DAC controls, settled 1.85 ns after the clock edge. The comparator clock reaches the
+# comparator no earlier than 7 ns, which leaves the DAC 5.05 ns to settle.
+set_output_delay {*}$outside 10.65 [get_ports {b[*] dd[*] dd_en}]
 
 # The seq pulse rises from a rising-edge register and falls from a falling-edge one, and each
 # edge must settle 2 ns after the clock edge that launches it. Both are checked

@@ -79,3 +79,15 @@ foreach {name pattern} {b {b[*]} dd {dd[*]} dd_en dd_en sample sample seq seq cl
   puts $delays "$name [clock_to_pin $ports min] [clock_to_pin $ports max]"
 }
 close $delays
+
+# Report the power with the timer's default switching activity
+report_power > $stem.power.rpt
+set total {}
+foreach line [split [read [set stream [open $stem.power.rpt]]] \n] {
+  if {[regexp {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> total]} break
+}
+close $stream
+if {$total eq {}} { error "$corner: no total in the power report" }
+set power [open $::env(REPORTS_DIR)/7_power_$corner.txt w]
+puts $power [format %.2f [expr {$total * 1e6}]]
+close $power

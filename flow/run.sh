@@ -64,9 +64,8 @@ early=$(python3 "$root/flow/loop_budget.py" --get trial.clock_to_clk_cmp_early)
 least=$(awk '$1 == "clk_cmp" { clk_cmp = $2 } $1 == "registers" { mean = $2 }
   END { if (clk_cmp != "" && mean != "") printf "%.3f", clk_cmp - mean }' "$reports/7_clock_to_pins_slow.txt")
 [[ -n $least ]] || fail "no clk_cmp delay at the slow corner"
-awk -v least="$least" -v early="$early" 'BEGIN { exit !(least >= early) }' \
-  || fail "clk_cmp leaves $least ns after the registers' clock at the slow corner, before the budget's $early ns"
-echo "flow: clk_cmp leaves at least $least ns after the registers' clock at the slow corner"
+clk_cmp_margin=$(awk -v least="$least" -v early="$early" 'BEGIN { printf "%.3f", least - early }')
+echo "flow: clk_cmp leaves at least $least ns after the registers' clock at the slow corner (budget $early ns)"
 
 # Take the worst of both corners
 figure() {
@@ -89,8 +88,14 @@ logged=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n
 antennas=$(grep -o 'Found [0-9]* net violations' "$logs/5_2_route.log" | tail -n 1 | grep -o '[0-9]\+' || true)
 [[ -n $antennas ]] || fail "no antenna check in 5_2_route.log"
 
+# Report the controller's power at the fast corner, with the timer's default activity
+power=$(cat "$reports/7_power_fast.txt" 2>/dev/null || true)
+[[ $power =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "no power figure at the fast corner"
+
 echo "flow: done in $((SECONDS - start)) s"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $markers"
 echo "antenna_violations = $antennas"
+echo "clk_cmp_early_margin_ns = $clk_cmp_margin"
+echo "power_uw = $power"

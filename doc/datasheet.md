@@ -1,21 +1,24 @@
 # ovecal datasheet
 
-ovecal converts a differential input of about 1.87 Vpp into a 10-bit code at 5 MS/s from a
-single 1.8 V supply and a 1.0 V reference. Each conversion takes 16 cycles of the 80 MHz clock:
-four to sample and twelve decisions on a sub-binary capacitor DAC. The controller sums the
-weights of the kept bits, with the weights that it measured at start-up, and scales the sum to
-10 bits. You get the 12 raw decisions, the calibrated code and a done pulse.
+ovecal is a 10-bit, 5 MS/s differential SAR ADC hard macro for the baseband of a low-power
+radio receiver on SKY130. It runs from the 1.8 V supply that it shares with the modem logic and
+from a 1.0 V reference. Each conversion takes 16 cycles of the 80 MHz clock: four to sample and
+twelve decisions on a sub-binary capacitor DAC of radix near 1.85, split by a bridge capacitor,
+so that every decision has redundancy. At start-up the controller measures the DAC's bit
+weights by major-carrier-transition (MCT) testing, and from then on it maps the 12 raw
+decisions of every conversion to a 10-bit code with the weights that it measured. You get the
+raw decisions, the calibrated code and a done pulse.
 
-## Ports
+## Pins
 
-| port | direction | description |
+| pin | direction | description |
 |---|---|---|
-| avdd | supply | analog supply, 1.7 to 1.9 V |
+| avdd | supply | analog supply |
 | dvdd | supply | controller and control buffers, joined to avdd on the board |
 | vss | ground | |
-| vref | input | 1.0 V DAC reference; decoupled on chip by about 20 pF |
-| vinp, vinn | input | differential input, common mode 0.9 V |
-| clk | input | 80 MHz clock |
+| vref | input | DAC reference, decoupled on chip by about 20 pF |
+| vinp, vinn | input | differential input |
+| clk | input | conversion clock |
 | rst_n | input | asynchronous reset, active low; calibration starts when it is released |
 | start | input | while high, one conversion every 16 clocks once calibration has ended |
 | raw[11:0] | output | the 12 decisions of the last conversion (raw[11] is the first) |
@@ -25,7 +28,54 @@ weights of the kept bits, with the weights that it measured at start-up, and sca
 | cal_fault | output | an MCT of bits 6 to 11 fell out of the d-DAC range, and that bit keeps its nominal weight |
 | cal_nominal[11:0] | output | bit i is high when bit i's MCT fell out of range and bit i keeps its nominal weight |
 
-## Operation
+## Operating conditions
+
+| quantity | min | typical | max | unit |
+|---|---|---|---|---|
+| avdd, dvdd | 1.7 | 1.8 | 1.9 | V |
+| vref | | 1.0 | | V |
+| temperature | -40 | 27 | 85 | C |
+| clock | | 80 | | MHz |
+| input common mode | | 0.9 | | V |
+| differential full scale | | 1.87 | | Vpp |
+| source impedance of each input | | 100 | | ohm |
+
+The full scale follows from top-plate sampling on the 1.0 V reference and is about 1.87 Vpp.
+A larger input reads 0 or 1023.
+
+## Starting the converter
+
+1. Hold rst_n low while avdd, dvdd and vref come up. No node needs a defined state.
+2. Release rst_n. cal_busy is high and calibration runs for about 3,550 clocks (44 us).
+3. Hold start high. The first conversion begins once cal_busy falls, and one follows every
+   16 clocks for as long as start stays high.
+4. Read raw and code at each done pulse. Check cal_fault once after calibration.
+
+The input may carry a signal during calibration, because every MCT is taken from the charge
+that the DAC itself sets after the top plates have been equalized. Calibration never touches
+the comparator's inputs.
+
+## Conversion
+
+A conversion samples with bits 11, 7 and 2 set, which is half the weight sum, so the range is
+symmetric. The sampling switches are closed for two clocks, and the comparator then decides
+once per clock on the falling edge. Each decision keeps or clears its bit at the next rising
+edge, and the next trial reaches the DAC at that edge. The code is
+
+    code = clamp(round(511.5 + K (sum of d_i W_i - W11 - W7 - W2 + V_th + W0/2)), 0, 1023)
+
+with K = 1023 / (sum of W - 32 W0), so 16 W0 of over-range lies beyond each end. V_th is the
+comparator threshold that calibration measured. Weights are held in sixteenths of the d-DAC step.
+
+| clock of the frame | what happens |
+|---|---|
+| 0 | the frame starts, the sampled pattern is on the DAC |
+| 1 to 2 | sampling switches closed (sample high from the falling edge of clock 1 to that of clock 3) |
+| 3 | bit 11 is the first trial |
+| 4 to 15 | twelve decisions, one per falling edge (clk_cmp high for the second half of each clock) |
+| after the frame | the weighted sum and the scaling run while the next frame converts, and done marks the result |
+
+## Calibration
 
 After reset the controller discards two sample frames, so that the sampling switches have
 started, and then calibrates. It first converts the comparator threshold with the lower bits
@@ -33,50 +83,46 @@ and the d-DAC. For every bit from the LSB up it then samples with that bit set, 
 two top plates with S_eq for a clock and a half, clears the bit and resolves the step that
 remains with the bits below it and a five-step d-DAC search. The weight of the bit is the sum of
 the weights of the lower bits that were kept, plus the search result, with the threshold
-removed. Each step is repeated 16 times and averaged. Bits 0 and 1 have no redundancy below
-them, so their sample code and pattern polarity are chosen from the measured threshold to
-centre the search. A search that ends at d-DAC code 0 or 31 has clipped. Once a quarter of a
-bit's repeats have clipped, the bit keeps its nominal weight and its cal_nominal output is set.
-For bits 6 to 11 cal_fault is raised too. Calibration takes about 3,550 clocks (44 us), and
-conversions start after it even when start is already high.
+removed. Each step is repeated 16 times and averaged.
 
-A conversion samples with bits 11, 7 and 2 set, which is half the weight sum, so the range is
-symmetric. The code is
+Bits 0 and 1 have no redundancy below them, so their sample code and pattern polarity are
+chosen from the measured threshold to centre the search. A search that ends at d-DAC code 0
+or 31 has clipped. Once a quarter of a bit's repeats have clipped, the bit keeps its nominal
+weight and its cal_nominal output is set. For bits 6 to 11 cal_fault is raised too.
 
-    code = clamp(round(511.5 + K (sum of d_i W_i - W11 - W7 - W2 + V_th + W0/2)), 0, 1023)
+A comparator threshold of more than a few W0 pushes the MCTs of the smallest bits beyond the
+d-DAC range in either pattern polarity, because little redundancy lies below them. Those bits
+then keep their nominal weights, which the MIM matching holds to about 0.1%, and cal_nominal
+tells you which. In the model at tt with a 2.96 mV offset sigma this happened for bit 0 in 56 of
+200 instances, bit 1 in 28, bit 2 in 29 and bit 3 in 1, and no instance raised cal_fault (model
+bench, tt, on the extracted array's weights). The 5th-percentile SNDR was still 59.1 dB.
 
-with K = 1023 / (sum of W - 32 W0), so 16 W0 of over-range lies beyond each end, and inputs
-beyond full scale read 0 or 1023. Weights are held in sixteenths of the d-DAC step.
+## Results
 
-## Performance
+<!-- results: generated by doc/results.py from signoff's report; do not edit by hand -->
+<!-- end of results -->
 
-Figures are from the `signoff sim` runs of the README's results table (commit 4f2027b), with the
-leaf cells as schematics and the capacitor array extracted from its layout, unless the source
-column says model. The model rows come from later commits named in the README, on which the
-model bench simulates its block figures at each corner.
+The spectrum of the calibrated codes of the transistor sine at tt:
 
-| figure | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|
-| SNDR of the calibrated codes, -0.5 dBFS near Nyquist | 60.65 dB | 60.75 dB | 61.01 dB | sine |
-| SNDR, 5th percentile of 200 mismatch instances | 59.06 dB | 59.21 dB | 58.94 dB | model, blocks at each corner |
-| peak INL, 95th percentile | 0.77 LSB | 0.77 LSB | 0.80 LSB | model, blocks at each corner |
-| analog power at 5 MS/s (avdd and vref) | 94.7 uW | 88.7 uW | 106.1 uW | sine |
-| worst calibrated DC code error | 1 LSB | 0 LSB | 0 LSB | dc_codes |
-| full scale, differential | 1.87 Vpp | 1.88 Vpp | 1.86 Vpp | dc_codes, volts per weight |
-| MCT error of bits 4, 5, 10 and 11 | 0.025 W0 | 0.031 W0 | 0.082 W0 | cal |
-| comparator noise | 216 uV | 171 uV | 270 uV | comparator, estimate from .noise |
-| comparator decision time, 1 uV | 1.65 ns | 2.60 ns | 1.29 ns | comparator |
-| comparator threshold swing with the top bits | 0.007 W0 | 0.063 W0 | 0.003 W0 | cmpdac |
-| sampling switch on-resistance at 1.4 V | 142 ohm | 141 ohm | 147 ohm | bootsw |
-| sample phases to start from a discharged power-up | 1 | 1 | 1 | startup |
-| mid-scale shift, 1.7 to 1.9 V supply | under 0.06 LSB | 0.06 LSB | 0.06 LSB | cal |
-| mid-scale shift, 30 mV of 13 MHz supply ripple | 0.06 LSB | 0.06 LSB | 0.06 LSB | cal |
+![sine spectrum](sine_spectrum.png)
+
+Every bit's MCT error on transistors after offset removal, at the three corners. The rows judge
+bits 4, 5, 10 and 11 against a quarter of W0 (dashed).
+
+![MCT errors](mct_errors.png)
+
+SNDR and peak INL of the model's 200 mismatch instances at ff_hot, the corner with the lowest
+5th-percentile SNDR, and the DNL and INL of one of those instances from its ramp histogram:
+
+![model instances](model_instances.png)
+
+![model linearity](model_linearity.png)
 
 ## Range crossings
 
 The short block benches were also run at four crossings of the supply and temperature ranges
-that the sign-off corners do not cover, with `make crossings` on commit 4f2027b (23 December
-2026). The leaf cells are schematics and the capacitor array is extracted. Every row is met.
+that the sign-off corners do not cover, with `make crossings` on commit 4f2027b. The leaf cells
+are schematics and the capacitor array is extracted. Every row is met.
 
 | figure (bench) | bound | ss, 1.7 V, -40 C, typical R and C | ff, 1.7 V, 85 C, low R and C | ss, 1.7 V, -40 C, low R and C | ff, 1.9 V, 85 C, high R and C |
 |---|---|---|---|---|---|
@@ -99,15 +145,12 @@ node, with the top-plate strips shielded from the bottom-plate tracks by vss lin
 
 ![capacitor array](ovecal_cdac_array.png)
 
-## Limits of the calibration
+## Regenerating this page
 
-A comparator threshold of more than a few W0 pushes the MCTs of the smallest bits beyond the
-d-DAC range in either pattern polarity, because little redundancy lies below them. Those bits
-then keep their nominal weights, which the MIM matching holds to about 0.1%, and cal_nominal
-tells you which. In the model at tt with a 2.96 mV offset sigma this happened for bit 0 in 56 of
-200 instances, bit 1 in 28, bit 2 in 29 and bit 3 in 1, and no instance raised cal_fault (model
-bench, tt, on the extracted array's weights). The 5th-percentile SNDR was still 59.1 dB.
+The results block and the plots come from a sign-off run. After `make test` (or `signoff run
+signoff/ovecal.toml`), run
 
-The specification's bench offers a 2 Vpp input. With top-plate sampling on a 1.0 V reference the
-full scale is about 1.87 Vpp, so SNDR is given at -0.5 dBFS of the converter's own full scale
-and a 2 Vpp input saturates at codes 0 and 1023.
+    python3 doc/results.py build/signoff/ovecal --run "RUN"
+    python3 doc/plots.py build/signoff/ovecal --run "RUN"
+
+where RUN names the run, for example the commit and the machine. The plots need matplotlib.

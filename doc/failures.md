@@ -234,3 +234,13 @@ Attempt 7 missed by 0.001 ns on a half adder of the conversion base, whose opera
 also feed the conversion's carry-save tree, and clk_cmp left 0.455 ns after the registers' clock.
 The settling adders now register their operands first, and the budget counts 0.45 ns, which
 still leaves the DAC 5.05 ns.
+
+## DC codes 2 LSB off at ss_cold once the controller's delays were added
+With the loop budget's output delays in the whole-circuit benches (sample 1.5 ns, S_eq 2.0 ns,
+clk_cmp 1.0 ns, b and dd 1.85 ns), dc_codes read 2 LSB at ss_cold, against 0 LSB without them.
+The controller's codes were the same in both runs (56, 238, 420, 603, 785 and 967). Only the
+ideal codes moved, because the bench read each residue for its volts-per-weight fit at a fixed
+time after the sampling instant, which the delays pushed from before the comparator clock to
+just after the comparator's reset. The fit gave 0.98098 instead of 0.98459. The bench now reads
+each residue 0.5 ns before the delayed comparator clock, and on the tt run with delays the fit
+gives 0.97856, as without them (dc_codes bench, schematic cells, extracted array).
