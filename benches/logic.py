@@ -54,7 +54,7 @@ def main():
         binary = work / f"case{number}.vvp"
         flags = [f"-Povecal_ctrl_tb.{name}={value}" for name, value in parameters.items()]
         subprocess.run(["iverilog", "-g2012", *flags, "-o", str(binary), *map(str, SOURCES)], check=True)
-        result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=1800)
+        result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
         (work / f"case{number}.log").write_text(result.stdout + result.stderr)
         summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", result.stdout)
         unknown = re.search(r"(?m)^unknown outputs at (\d+) instants$", result.stdout)

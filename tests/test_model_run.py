@@ -47,7 +47,7 @@ def run_one(binary, folder, monkeypatch, offset):
     parameters = folder / "parameters.txt"
     blocks = model.Blocks(noise=0.0, offset_sigma=0.0, supply_sensitivity=0.0, threshold_clear=0.0,
                           threshold_set=0.0, device=41e-15)
-    model.write_parameters(parameters, groups, blocks, "typical", 1.0, 1.8, 0.0, full_scale, 1)
+    model.write_parameters(parameters, groups, blocks, "typical", 1.0, 1.8, 0.0, full_scale, 1, instances=1)
 
     # replace the drawn offset by the test's own
     lines = parameters.read_text().splitlines()
@@ -58,7 +58,7 @@ def run_one(binary, folder, monkeypatch, offset):
     records = folder / "records"
     records.mkdir()
     result = subprocess.run([str(binary), f"+parameters={parameters}", f"+records={records}"],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures, outside = model.evaluate(records, 0)
     frames, stored = model.read_calibration(records / "instance000_cal.txt")
@@ -90,7 +90,7 @@ def run_blocks(binary, folder, blocks, levels=(), instances=1):
     records = folder / "records"
     records.mkdir()
     result = subprocess.run([str(binary), f"+parameters={parameters}", f"+records={records}"],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return records, full_scale
 

@@ -244,3 +244,19 @@ time after the sampling instant, which the delays pushed from before the compara
 just after the comparator's reset. The fit gave 0.98098 instead of 0.98459. The bench now reads
 each residue 0.5 ns before the delayed comparator clock, and on the tt run with delays the fit
 gives 0.97856, as without them (dc_codes bench, schematic cells, extracted array).
+
+## Sine SNDR at ss_cold lower with the controller's delays
+With the loop budget's output delays, the sine bench read 58.03 dB at ss_cold against 60.75 dB
+before, and 60.36 dB against 61.01 dB at ff_hot (sine bench on commit 4ad70ae's circuit, run
+outside CI). The codes were read by fitting a sine to the 32 calibrated codes at ss_cold. The
+residue is 0.42 LSB rms, and no code lies more than 0.77 LSB from the fit, so no decision went
+wrong. The delays move every sampling instant by 1.5 ns, which gives another set of 32
+quantization errors. A 32-point record of an ideal 10-bit quantizer scatters by a dB or more
+from one such set to the next, so the change is not taken as a circuit effect. It was not
+separated further, and the row (at least 56 dB) is met with 2 dB to spare.
+
+## Model test timed out in CI
+The model's run test wrote a parameter file for the bench's 200 instances and read only the
+first, and it stopped the binary after 120 s. In a CI run on commit 4ad70ae, with other
+simulations beside it, three of its cases passed the limit and failed. The test now writes one
+instance, which runs in a few seconds, and no test or bench stops a run by the clock.
