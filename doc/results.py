@@ -78,7 +78,7 @@ def rows(config, report, build):
             raise SystemExit(f"row {spec['name']} names bench {bench_name}, which the configuration lacks")
         folder = build / "spec" / bench_name
         if "no_corners" in bench:
-            folders = {"tt": folder}
+            folders = {"tt": folder / "tt"}
         elif spec.get("samples"):
             folders = {sample: folder / sample for sample in SAMPLES}
         else:
@@ -87,13 +87,14 @@ def rows(config, report, build):
         if spec.get("samples"):
             known = [v for v in values.values() if v is not None]
             worst = (min(known) if "min" in spec else max(known)) if known else None
-            cells = ["", f"{number(worst)} (worst of {len(SAMPLES)} mismatch draws)", ""]
+            cells = [f"{number(worst)} (worst of {len(SAMPLES)} mismatch draws)", "", ""]
         else:
             cells = [number(values[c]) if c in values else "" for c in CORNERS]
         bound = f"at least {spec['min']}" if "min" in spec else f"at most {spec['max']}"
         unit = spec.get("unit", "")
         kind = "stretch" if spec.get("stretch") else status.get(spec["name"], "not judged")
-        lines.append(f"| {spec['name']} | {bound} {unit} | " + " | ".join(cells) + f" | {source(bench, config)} | {kind} |")
+        origin = "model against " + source(bench, config) if figure == "model_lsb" else source(bench, config)
+        lines.append(f"| {spec['name']} | {bound} {unit} | " + " | ".join(cells) + f" | {origin} | {kind} |")
     return lines
 
 
@@ -114,7 +115,7 @@ def merits(build):
         f"| ENOB | {enob:.2f} bits |",
         f"| Walden, P / (2^ENOB fs) | {walden * 1e15:.1f} fJ per step |",
         f"| Schreier, SNDR + 10 log10(fs / 2P) | {schreier:.1f} dB |",
-        f"| controller power, not included above (flow) | "
+        f"| controller power at the fast corner, the timer's default activity, not included above (flow) | "
         + (f"{logic:.1f} uW |" if logic is not None else "not reported by the flow |"),
         "",
     ]
