@@ -42,7 +42,8 @@ PASS. The sign-off run of signoff/ovecal.toml took most of it: its spec rows 279
 three planted faults 1308 s, the longest of which reruns the model bench at three corners. The
 landed CI of the previous commit 0ff8d31 took 3590 s. Both are above the 30 minutes aimed at,
 which is listed in signoff/pending. The whole-circuit transient runs at about 0.6 us of
-simulated time per CPU minute on the KLU solver.
+simulated time per CPU minute on the KLU solver (sine bench in that CI run, 0.61 to 0.63 in the
+runs of commit 4ad70ae's circuit).
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
@@ -51,7 +52,8 @@ comparator's), the comparator-on-DAC deck (cmpdac.sp) for the threshold with the
 clear and set, and a 1.1 us run of the analog core that steps bit 11 and samples a
 near-Nyquist sine onto the extracted array. The sine error is what a three-parameter sine fit
 leaves on 16 held samples. It holds the front end's distortion and settling and the
-simulator's own error, and it costs 0.03 to 0.15 dB. Quantization, bit settling and the
+simulator's own error, and it costs 0.03 to 0.15 dB (model bench runs on commits a818bcc,
+ca052a2 and f1a0e7b, schematic cells with the extracted array). Quantization, bit settling and the
 comparator are not in it.
 
 The controller closes timing in the kit's stock OpenROAD flow at the slow (ss, -40 C, 1.60 V)
