@@ -95,7 +95,7 @@ A comparator threshold of more than a few W0 pushes the MCTs of the smallest bit
 d-DAC range in either pattern polarity, because little redundancy lies below them. Those bits
 then keep their nominal weights, which the MIM matching holds to about 0.1%, and cal_nominal
 tells you which. In the model at tt with a 2.96 mV offset sigma this happened for bit 0 in 56 of
-200 instances, bit 1 in 28, bit 2 in 29 and bit 3 in 1, and no instance raised cal_fault (model bench at tt on the extracted array's weights, helper run on commit a818bcc). The 5th-percentile SNDR was still 59.1 dB.
+200 instances, bit 1 in 28, bit 2 in 29 and bit 3 in 1, and no instance raised cal_fault (model bench at tt on the extracted array's weights, commit a818bcc). The 5th-percentile SNDR was still 59.1 dB.
 
 ## Results
 

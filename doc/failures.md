@@ -262,7 +262,7 @@ simulations beside it, three of its cases passed the limit and failed. The test 
 instance, which runs in a few seconds, and no test or bench stops a run by the clock.
 
 ## Comparator clock earlier than the loop budget
-The flow's last helper run (commit 7fa6005) met setup and hold but its comparator clock left
+The flow run on commit 7fa6005 met setup and hold but its comparator clock left
 0.411 ns after the registers' clock at the slow corner, against the budget's 0.45 ns, and the
 script stopped there. The budget now counts 0.40 ns as the least delay and 1.85 ns for the DAC
 lines, which still leaves the DAC 5.05 ns to settle, and the flow prints the margin as a row
