@@ -52,7 +52,7 @@ cload_cmp cmp_b 0 5f
 
 * Tighten reltol because 0.25 W0 is about 0.3 mV on a top-plate difference near 0.9 V.
 .option reltol=1e-5
-.tran 0.1n 750n
+.tran 0.25n 750n
 
 .control
 set num_threads=1

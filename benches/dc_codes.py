@@ -61,9 +61,8 @@ wrdata dc_codes.txt {saves}
     # run the model first, so that a failure there costs no transistor run
     modelled = model_codes(run_folder, corner, levels)
 
-    began = clock.time()
     wholechip.run("dc_codes", wholechip.deck("* ovecal dc_codes", stimulus, control, run_folder), run_folder)
-    print(f"simulated {stop * 1e6:.2f} us in {(clock.time() - began) / 60:.1f} CPU minutes", flush=True)
+    print(f"simulated {stop * 1e6:.2f} us in {wholechip.spent['dc_codes']:.1f} CPU minutes", flush=True)
 
     names = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
     time, values = wholechip.read_columns(run_folder / "dc_codes.txt", names)

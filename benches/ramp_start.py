@@ -2,7 +2,6 @@
 """ramp_start: calibration and three DC codes after a supply ramp from discharged nodes."""
 
 import sys
-import time as clock
 
 import wholechip
 from wholechip import PERIOD, FRAME
@@ -39,9 +38,8 @@ tran 0.1n {stop:.4e} uic
 wrdata ramp_start.txt {saves}
 .endc
 """
-    began = clock.time()
     wholechip.run("ramp_start", wholechip.deck("* ovecal ramp_start", stimulus, control, run_folder), run_folder)
-    print(f"simulated {stop * 1e6:.2f} us in {(clock.time() - began) / 60:.1f} CPU minutes", flush=True)
+    print(f"simulated {stop * 1e6:.2f} us in {wholechip.spent['ramp_start']:.1f} CPU minutes", flush=True)
 
     # calibration must end with every bit measured
     time, values = wholechip.read_columns(run_folder / "ramp_start.txt", PROBES)

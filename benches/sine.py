@@ -3,7 +3,6 @@
 
 import math
 import sys
-import time as clock
 
 import numpy
 
@@ -41,9 +40,8 @@ wrdata sine.txt {saves}
 wrdata sine_supply.txt i(vavdd) i(vvref)
 .endc
 """
-    began = clock.time()
     wholechip.run("sine", wholechip.deck("* ovecal sine", stimulus, control, run_folder), run_folder)
-    minutes = (clock.time() - began) / 60
+    minutes = wholechip.spent["sine"]
     print(f"simulated {stop * 1e6:.2f} us in {minutes:.1f} CPU minutes ({stop * 1e6 / minutes:.2f} us per CPU minute)",
           flush=True)
 

@@ -1,11 +1,14 @@
 """Whole-circuit transient runs of ovecal under ngspice."""
 
+import atexit
 import dataclasses
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import time
 import tomllib
 
 import numpy
@@ -26,6 +29,18 @@ COMMON_MODE = 0.9
 RAW = [f"raw{i}" for i in range(12)]
 CODE = [f"code{i}" for i in range(10)]
 NOMINAL = [f"cal_nominal{i}" for i in range(12)]
+
+# CPU minutes of each finished ngspice run, by deck name
+spent = {}
+
+
+def report_cpu():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench CPU {seconds / 60:.2f} minutes, its simulator and model runs included", flush=True)
+
+
+atexit.register(report_cpu)
 
 
 class BenchError(RuntimeError):
@@ -211,9 +226,14 @@ def run(name, text, run_folder):
     print(f"running ngspice on {path.name}", flush=True)
 
     # Keep stderr apart, so that its warnings never land inside a listing on stdout.
+    before, began = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     with open(log, "w") as stream, open(messages, "w") as errors_stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, stdout=stream, stderr=errors_stream,
                                 stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    print(f"ngspice on {path.name}: {spent[name]:.2f} CPU minutes, {(time.monotonic() - began) / 60:.2f} minutes wall",
+          flush=True)
     output = log.read_text(errors="replace")
     everything = output + "\n" + messages.read_text(errors="replace")
     errors = [line for line in everything.splitlines()

@@ -99,18 +99,23 @@ def rows(config, report, build):
 
 
 def merits(build):
-    """Walden and Schreier figures of merit from the transistor sine at tt, with the controller's power beside them."""
-    folder = build / "spec" / "sine" / "tt"
-    sndr, power = printed(folder, "sndr_db"), printed(folder, "power_uw")
-    if sndr is None or power is None:
-        raise SystemExit(f"the sine bench's log in {folder} lacks sndr_db or power_uw")
+    """Walden and Schreier figures of merit from the model's worst corner, with the analog power of the transistor sine."""
+    power = printed(build / "spec" / "sine" / "tt", "power_uw")
+    if power is None:
+        raise SystemExit("the sine bench's log at tt lacks power_uw")
+    found = {corner: printed(build / "spec" / "model" / corner, "sndr_db") for corner in CORNERS}
+    if any(value is None for value in found.values()):
+        raise SystemExit(f"the model bench's logs lack sndr_db: {found}")
+    corner = min(found, key=found.get)
+    sndr = found[corner]
     rate = 5e6
     enob = (sndr - 1.76) / 6.02
     walden = power * 1e-6 / (2 ** enob * rate)
     schreier = sndr + 10 * math.log10(rate / 2 / (power * 1e-6))
     logic = printed(build / "spec" / "flow" / "tt", "power_uw")
     lines = [
-        "| figure of merit (analog power, transistor sine at tt) | value |",
+        f"| figure of merit (SNDR of the model's 200 instances at {corner}, 5th percentile, {sndr:.2f} dB; "
+        f"analog power of the transistor sine at tt) | value |",
         "|---|---|",
         f"| ENOB | {enob:.2f} bits |",
         f"| Walden, P / (2^ENOB fs) | {walden * 1e15:.1f} fJ per step |",
