@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """model: 200 mismatch instances of the real-number model with the controller under Verilator."""
 
+import contextlib
 import dataclasses
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -249,6 +251,19 @@ wrdata front_end.txt v(xcore.top_p) v(xcore.top_n)
 
 class RecordError(RuntimeError):
     pass
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@contextlib.contextmanager
+def cpu_of(name):
+    """Print the CPU seconds that the simulator runs inside the block took."""
+    before = child_cpu()
+    yield
+    print(f"CPU of the {name}: {child_cpu() - before:.1f} s", flush=True)
 
 
 def nominal(bit):
@@ -511,11 +526,15 @@ class Blocks:
 
 def run_blocks(run_folder, vdd, vref, capacitors, sine=True):
     """Run the block decks of the model at this corner and print what they gave."""
-    noise = noise_estimate(run_folder, vdd)
-    offset, supply = comparator_offset(run_folder, vdd)
-    clear, set_ = threshold_line(run_folder)
+    with cpu_of("noise deck"):
+        noise = noise_estimate(run_folder, vdd)
+    with cpu_of("offset deck"):
+        offset, supply = comparator_offset(run_folder, vdd)
+    with cpu_of("comparator-on-DAC deck"):
+        clear, set_ = threshold_line(run_folder)
     guess = nominal_volts(capacitors, vref, 0.0)
-    bit11, error, amplitude = front_end(run_folder, vdd, vref, guess.sum() - 32 * guess[0])
+    with cpu_of("front-end deck"):
+        bit11, error, amplitude = front_end(run_folder, vdd, vref, guess.sum() - 32 * guess[0])
     device = device_load(capacitors, vref, bit11)
     print(f"comparator offset sigma {offset * 1e3:.3f} mV (kit mismatch parameters), "
           f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
@@ -722,7 +741,8 @@ def main():
     parameters = run_folder / "model_parameters.txt"
     records_folder = run_folder / "records"
     write_parameters(parameters, groups, blocks, corner.mim, corner.vref, corner.vdd, corner.kelvin, full_scale, seed)
-    run_model(BINARY, parameters, records_folder, run_folder, INSTANCES, began)
+    with cpu_of("model instances"):
+        run_model(BINARY, parameters, records_folder, run_folder, INSTANCES, began)
 
     # evaluate every instance
     evaluated = [evaluate(records_folder, index) for index in range(INSTANCES)]
@@ -758,6 +778,7 @@ def main():
     print(f"threshold_swing_mv = {(blocks.threshold_set - blocks.threshold_clear) * 1e3:.4f}")
     print(f"device_load_ff = {blocks.device * 1e15:.2f}")
     print(f"sine_error_uv = {blocks.sine_error * 1e6:.1f}")
+    print(f"bench CPU {child_cpu():.1f} s in its simulator runs", flush=True)
 
 
 if __name__ == "__main__":
