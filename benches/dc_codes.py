@@ -16,30 +16,6 @@ FIRST_CONVERSION = wholechip.FIRST_CONVERSION
 PROBES = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
 
 
-def model_codes(run_folder, corner, levels):
-    """Codes of the model's nominal instance at this corner for each level, converted twice in turn.
-
-    The model takes this corner's block figures as the model bench does, the netlist's
-    capacitors with no mismatch draw and no offset, and one calibration repeat, as the
-    transistor run has.
-    """
-    began = clock.time()
-    model.check_binary(model.SINGLE_BINARY)
-    capacitors, groups = model.dac_groups(wholechip.setting("netlist"), corner.mim)
-    blocks = model.run_blocks(run_folder, corner.vdd, corner.vref, capacitors, sine=False)
-    volts = model.nominal_volts(capacitors, corner.vref, blocks.device)
-    parameters = run_folder / "model_parameters.txt"
-    doubled = [level for level in levels for _ in range(2)]
-    model.write_parameters(parameters, groups, blocks, corner.mim, corner.vref, corner.vdd, corner.kelvin,
-                           volts.sum() - 32 * volts[0], model.SEED, instances=1, levels=doubled, cal_input=0.0,
-                           mismatch_draws=False)
-    model.run_model(model.SINGLE_BINARY, parameters, run_folder / "records", run_folder, 1, began)
-    codes = records.read_codes(run_folder / "records" / "instance000_codes.txt")
-    if len(codes) != len(doubled):
-        raise wholechip.BenchError(f"the model gave {len(codes)} codes for {len(doubled)} conversions")
-    return [codes[2 * n + 1] for n in range(len(levels))]
-
-
 def main():
     bench = wholechip.setup()
     run_folder, corner, bit_weights, total = bench.run_folder, bench.corner, bench.bit_weights, bench.total
@@ -59,7 +35,7 @@ wrdata dc_codes.txt {saves}
 .endc
 """
     # run the model first, so that a failure there costs no transistor run
-    modelled = model_codes(run_folder, corner, levels)
+    modelled = model.nominal_codes(run_folder, corner, levels, repeats=2)
 
     began = clock.time()
     wholechip.run("dc_codes", wholechip.deck("* ovecal dc_codes", stimulus, control, run_folder), run_folder)

@@ -377,18 +377,15 @@ def noise_estimate(run_folder, vdd):
     return estimate * 1e-6
 
 
-def comparator_offset(run_folder, vdd):
-    """Comparator offset sigma from the kit's threshold mismatch, and its supply sensitivity.
+def comparator_thresholds(run_folder, vdd, name, shifts=True):
+    """Input thresholds of the comparator: nominal, with each device's gate shifted in turn, and at a raised supply.
 
-    The corner's header holds no mismatch, so every device's gate is shifted by 10 mV in turn
-    and the input threshold found again. The offset sigma is the root sum of squares of each
-    shift's effect scaled to that device's kit sigma (sw_mm_vth0 of the kit's global parameters
-    with the geometry factors of its delvto). The MIM capacitors of the comparator are left
-    out. The supply sensitivity is that of the nominal comparator over 50 mV.
+    Without shifts only the nominal and raised-supply searches run. Every search has the same
+    circuit, the gate-shifted copy with its sources at zero, so both decks give the same
+    nominal and raised thresholds. Returns the comparator's devices and the thresholds in
+    that order.
     """
     cells = pathlib.Path(wholechip.setting("netlist")).read_text()
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
-    slopes = mismatch.kit_slopes(kit.read_text())
     found = mismatch.devices(cells, "ovecal_comparator")
     names = [device["name"] for device in found]
     shifted, ports = mismatch.gate_shifted(cells, "ovecal_comparator", names, "ovecal_comparator_shifted")
@@ -397,7 +394,8 @@ def comparator_offset(run_folder, vdd):
                         f"{top.get(device['gate'], device['gate'])} dc 0" for device in found)
     common = dict(common=COMMON_MODE, half=vdd / 2)
     searches = [SEARCH.format(source=f"v{names[0].lower()}", shift=0.0, **common)]
-    searches += [SEARCH.format(source=f"v{name.lower()}", shift=OFFSET_SHIFT, **common) for name in names]
+    if shifts:
+        searches += [SEARCH.format(source=f"v{name.lower()}", shift=OFFSET_SHIFT, **common) for name in names]
     raised = vdd + SUPPLY_STEP
     searches.append(f"alter vdda dc = {raised}\nalter vddc dc = {raised}\n"
                     + SEARCH.format(source=f"v{names[0].lower()}", shift=0.0, **common)
@@ -407,13 +405,28 @@ def comparator_offset(run_folder, vdd):
         kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), shifted=shifted, vdd=vdd, common=COMMON_MODE,
         sources=sources, ports=" ".join(top[port] for port in ports), count=len(searches),
         searches="\n".join(searches))
-    output = wholechip.run("offset", text, run_folder)
+    output = wholechip.run(name, text, run_folder)
     thresholds = dict((int(k), float(value)) for k, value in re.findall(r"(?m)^threshold ([0-9]+) ([0-9.eE+-]+)$", output))
     if sorted(thresholds) != list(range(len(searches))):
-        raise wholechip.BenchError("the offset run printed too few thresholds")
+        raise wholechip.BenchError(f"the {name} run printed too few thresholds")
     if any(abs(value) > 0.029 for value in thresholds.values()):
         raise wholechip.BenchError(f"a threshold reached the edge of its search: {thresholds}")
-    supply = (thresholds[len(searches) - 1] - thresholds[0]) / SUPPLY_STEP
+    return found, [thresholds[k] for k in range(len(searches))]
+
+
+def comparator_offset(run_folder, vdd):
+    """Comparator offset sigma from the kit's threshold mismatch, and its supply sensitivity.
+
+    The corner's header holds no mismatch, so every device's gate is shifted by 10 mV in turn
+    and the input threshold found again. The offset sigma is the root sum of squares of each
+    shift's effect scaled to that device's kit sigma (sw_mm_vth0 of the kit's global parameters
+    with the geometry factors of its delvto). The MIM capacitors of the comparator are left
+    out. The supply sensitivity is that of the nominal comparator over 50 mV.
+    """
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    slopes = mismatch.kit_slopes(kit.read_text())
+    found, thresholds = comparator_thresholds(run_folder, vdd, "offset")
+    supply = (thresholds[-1] - thresholds[0]) / SUPPLY_STEP
     variance = 0.0
     parts = []
     for k, device in enumerate(found, start=1):
@@ -425,6 +438,14 @@ def comparator_offset(run_folder, vdd):
     print(f"comparator threshold {thresholds[0] * 1e3:.3f} mV, {supply * 1e3:.2f} mV/V of supply; "
           f"largest offset terms {largest}", flush=True)
     return variance ** 0.5, supply
+
+
+def supply_sensitivity(run_folder, vdd):
+    """The nominal comparator's threshold change per volt of supply, from two searches alone."""
+    _, thresholds = comparator_thresholds(run_folder, vdd, "supply", shifts=False)
+    supply = (thresholds[-1] - thresholds[0]) / SUPPLY_STEP
+    print(f"comparator threshold {thresholds[0] * 1e3:.3f} mV, {supply * 1e3:.2f} mV/V of supply", flush=True)
+    return supply
 
 
 def threshold_line(run_folder):
@@ -454,20 +475,21 @@ def threshold_line(run_folder):
     return figures["threshold_clear_mv"] * 1e-3, figures["threshold_set_mv"] * 1e-3
 
 
-def front_end(run_folder, vdd, vref, full_scale):
+def front_end(run_folder, vdd, vref, full_scale, sine=True):
     """Bit 11's step in volts and the sampled sine's error from a short run of the analog core.
 
     The run samples a near-Nyquist sine at -0.5 dBFS onto the extracted array with the
     bits at the sampling pattern. A fit of a sine, its quadrature and an offset to the held
     samples removes gain, delay and offset, and what remains is the front end's distortion
-    and settling. Quantization, bit settling and the comparator are not in it.
+    and settling. Quantization, bit settling and the comparator are not in it. Without the
+    sine the run stops as the sine begins, and the error and amplitude are None.
     """
     period = wholechip.PERIOD
     frame = FRONT_END_CLOCKS * period
     frequency = SINE_CYCLES / SINE_COUNT / wholechip.FRAME
     amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale / 2
     first = 2
-    stop = (first + FRONT_END_SAMPLES) * frame
+    stop = (first + FRONT_END_SAMPLES) * frame if sine else first * frame
     step = frame + 4 * period
     text = FRONT_END_DECK.format(
         header=wholechip.setting("header"), cells=wholechip.setting("netlist"),
@@ -485,6 +507,9 @@ def front_end(run_folder, vdd, vref, full_scale):
     before = wholechip.at(time, difference, step - 0.1e-9)
     after = wholechip.at(time, difference, first * frame - 0.5e-9)
     bit11 = after - before
+    if not sine:
+        print(f"front end: bit 11 steps {bit11 * 1e3:.2f} mV", flush=True)
+        return bit11, None, None
 
     # sine fit at the sampling instants, read half a clock later
     index = numpy.arange(first, first + FRONT_END_SAMPLES)
@@ -524,7 +549,7 @@ class Blocks:
     sine_amplitude: float = 1.0
 
 
-def run_blocks(run_folder, vdd, vref, capacitors, sine=True):
+def run_blocks(run_folder, vdd, vref, capacitors):
     """Run the block decks of the model at this corner and print what they gave."""
     with cpu_of("noise deck"):
         noise = noise_estimate(run_folder, vdd)
@@ -538,10 +563,55 @@ def run_blocks(run_folder, vdd, vref, capacitors, sine=True):
     device = device_load(capacitors, vref, bit11)
     print(f"comparator offset sigma {offset * 1e3:.3f} mV (kit mismatch parameters), "
           f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
-    blocks = Blocks(noise, offset, supply, clear, set_, device)
-    if sine:
-        blocks.sine_error, blocks.sine_amplitude = error, amplitude
-    return blocks
+    return Blocks(noise, offset, supply, clear, set_, device, error, amplitude)
+
+
+def nominal_parameters(path, groups, blocks, corner, full_scale, levels, repeats):
+    """Parameter file of one instance with the netlist's capacitors, converting each level repeats times in turn.
+
+    The instance has no offset, no comparator noise and no kT/C noise, so every run of it gives
+    the same codes. It calibrates with an input of zero.
+    """
+    quiet = dataclasses.replace(blocks, noise=0.0, offset_sigma=0.0)
+    repeated = [level for level in levels for _ in range(repeats)]
+    write_parameters(path, groups, quiet, corner.mim, corner.vref, corner.vdd, 0.0, full_scale, SEED,
+                     instances=1, levels=repeated, cal_input=0.0, mismatch_draws=False)
+    return len(repeated)
+
+
+def nominal_codes(run_folder, corner, levels, repeats=1):
+    """Codes of the model's nominal instance at this corner, the last of each level's conversions.
+
+    The instance takes the comparator-on-DAC thresholds, the nominal comparator's supply
+    sensitivity and the top-plate device load from bit 11's step, run here at this corner,
+    and calibrates with one repeat, as the whole-circuit benches do.
+    """
+    check_binary(SINGLE_BINARY)
+    capacitors, groups = dac_groups(wholechip.setting("netlist"), corner.mim)
+
+    # run the three blocks that a noiseless instance needs
+    with cpu_of("comparator-on-DAC deck"):
+        clear, set_ = threshold_line(run_folder)
+    with cpu_of("supply searches"):
+        supply = supply_sensitivity(run_folder, corner.vdd)
+    guess = nominal_volts(capacitors, corner.vref, 0.0)
+    with cpu_of("bit 11 step"):
+        bit11, _, _ = front_end(run_folder, corner.vdd, corner.vref, guess.sum() - 32 * guess[0], sine=False)
+    device = device_load(capacitors, corner.vref, bit11)
+    print(f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
+
+    # convert the levels
+    volts = nominal_volts(capacitors, corner.vref, device)
+    blocks = Blocks(0.0, 0.0, supply, clear, set_, device)
+    parameters = run_folder / "nominal_parameters.txt"
+    count = nominal_parameters(parameters, groups, blocks, corner, volts.sum() - 32 * volts[0], levels, repeats)
+    records_folder = run_folder / "nominal_records"
+    with cpu_of("nominal instance"):
+        run_model(SINGLE_BINARY, parameters, records_folder, run_folder, 1, clock.time())
+    codes = records.read_codes(records_folder / "instance000_codes.txt")
+    if len(codes) != count:
+        raise wholechip.BenchError(f"the nominal instance gave {len(codes)} codes for {count} conversions")
+    return codes[repeats - 1::repeats]
 
 
 def write_parameters(path, groups, blocks, corner, vref, vdd, kelvin, full_scale, seed,
