@@ -61,7 +61,7 @@ let steps = 13
 let k = 1
 let tread = 70e-9
 stop when time = 145n
-tran 0.1n 2175n
+tran 1n 2175n 0 3n
 let supply = v(avdd)[length(v(avdd)) - 1]
 let half = 0.5*supply
 let difference = v(xcore.top_p) - v(xcore.top_n)
