@@ -242,7 +242,10 @@ cload_cmp cmp_b 0 5f
 .control
 set num_threads=1
 save v(xcore.top_p) v(xcore.top_n)
-tran 0.1n {stop:.4e}
+
+* cap the step at 1 ns
+* Against a 0.1 ns cap this moves bit 11's step by 2 uV and the sine error by 0.2 uV at a third of the CPU.
+tran 0.5n {stop:.4e} 0 1n
 wrdata front_end.txt v(xcore.top_p) v(xcore.top_n)
 .endc
 
