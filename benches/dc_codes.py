@@ -2,7 +2,6 @@
 """dc_codes: six DC inputs through the whole circuit, judged on the controller's calibrated codes."""
 
 import sys
-import time as clock
 
 import numpy
 
@@ -37,9 +36,9 @@ wrdata dc_codes.txt {saves}
     # run the model first, so that a failure there costs no transistor run
     modelled = model.nominal_codes(run_folder, corner, levels, repeats=2)
 
-    began = clock.time()
+    began = model.child_cpu()
     wholechip.run("dc_codes", wholechip.deck("* ovecal dc_codes", stimulus, control, run_folder), run_folder)
-    print(f"simulated {stop * 1e6:.2f} us in {(clock.time() - began) / 60:.1f} CPU minutes", flush=True)
+    print(f"simulated {stop * 1e6:.2f} us in {(model.child_cpu() - began) / 60:.1f} CPU minutes", flush=True)
 
     names = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
     time, values = wholechip.read_columns(run_folder / "dc_codes.txt", names)
