@@ -243,9 +243,10 @@ cload_cmp cmp_b 0 5f
 set num_threads=1
 save v(xcore.top_p) v(xcore.top_n)
 
-* cap the step at 1 ns
-* Against a 0.1 ns cap this moves bit 11's step by 2 uV and the sine error by 0.2 uV at a third of the CPU.
-tran 0.5n {stop:.4e} 0 1n
+* cap the step at 0.5 ns
+* Against a 0.1 ns cap this moves bit 11's step by under 1 uV and the sine error by 2% at tt and
+* ss_cold, at a third of the CPU. A 1 ns cap moved the sine error by 6% at ss_cold.
+tran 0.5n {stop:.4e} 0 0.5n
 wrdata front_end.txt v(xcore.top_p) v(xcore.top_n)
 .endc
 
