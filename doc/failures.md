@@ -268,3 +268,60 @@ script stopped there. The budget now counts 0.40 ns as the least delay and 1.85 
 lines, which still leaves the DAC 5.05 ns to settle, and the flow prints the margin as a row
 instead of stopping. The flow run on that table gave setup +0.042 ns, hold +0.094 ns and a
 comparator-clock margin of +0.049 ns (flow bench, routed controller, commit 44cebd0's CI).
+
+## Model bench too costly for CI
+One model bench took 793 s of simulator CPU at tt and 839 s at ss_cold (model bench on commit
+2ebc2b3, CPU of its child processes from getrusage, with other simulations on the machine). The
+comparator-on-DAC deck took 373 and 441 s of that, the front-end deck 156 and 121 s, the 200
+instances 216 and 215 s, the offset deck 48 and 61 s and the noise deck 1 s. Both transients
+printed every 0.1 ns, and ngspice caps its step at the print step unless a cap is given, so each
+was solved at 0.1 ns or finer over its whole length. Three settings were changed:
+
+| setting | before | after |
+|---|---|---|
+| comparator-on-DAC transient (cmpdac.sp) | `tran 0.1n 2175n` | `tran 1n 2175n 0 3n` |
+| front-end transient of the model bench | `tran 0.1n 1.125u` | `tran 0.5n 1.125u 0 0.5n` |
+| C++ optimization of both model binaries | `-Os` (Verilator's default) | `-O2` |
+
+The -O2 binary gave the same records as the -Os one on 10 instances of the tt parameter file,
+file by file, in 44% less CPU. The figures before (commit 2ebc2b3) and after (commit 23b5e24)
+are from the model bench on the extracted array's weights:
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| sndr_db | 59.094 | 59.096 | 59.212 | 59.206 |
+| inl_lsb | 0.817 | 0.817 | 0.788 | 0.788 |
+| cal_fault_rate | 0 | 0 | 0 | 0 |
+| sndr_model_db | 59.150 | 59.150 | 59.366 | 59.366 |
+| cmpdac swing_w0 | 0.0074085 | 0.0074087 | 0.0634590 | 0.0634589 |
+| device_load_ff | 35.64 | 35.64 | 36.49 | 36.49 |
+| sine_error_uv | 79.6 | 78.3 | 130.8 | 133.3 |
+| simulator CPU (s) | 793 | 442 | 839 | 438 |
+
+The sine error is not converged to better than a few percent. At ss_cold, caps of 0.25 ns and
+1 ns gave 136.6 and 138.2 uV (front-end deck alone, and model bench on commit 70ee044), and the
+1 ns cap moved sndr_db by 0.018 dB, close to a tenth of the stretch row's 0.21 dB margin, so the
+cap is 0.5 ns.
+
+The 20480-code ramp was kept. Every second code of the tt records (10240 codes, 10 a code)
+gave a 95th-percentile INL of 0.886 LSB against 0.817 LSB, which is more than a tenth of the
+inl row's margin. The sine needs its 1024 coherent samples, and calibration its 16 repeats.
+
+## Nominal model instance of dc_codes carried noise
+The dc_codes bench compared the controller's codes on transistors with a nominal model instance
+that reran every block deck of the model bench and still carried the comparator's noise and
+kT/C noise. Its model_lsb read 1 LSB at every corner (CI on commit 44cebd0). The instance now
+has no offset, no comparator noise and no kT/C noise, and it takes only the comparator-on-DAC
+thresholds, two supply searches of the offset deck and bit 11's step from a front-end run that
+stops as the sine begins. These took 273 s of simulator CPU at tt and 255 s at ss_cold
+(dc_codes bench on commits 70ee044 and f143408), against 577 s at tt for the decks that the
+bench ran before (model bench on commit 2ebc2b3, the same decks without the instances).
+
+model_lsb still reads 1 LSB at tt and ss_cold (dc_codes bench, model against schematic cells
+with the extracted array). At tt the noiseless model gives the ideal code at all six levels,
+and the transistor run reads 237 and 604 where the ideal codes are 236 and 603. Its six codes
+fit a shift of 0.26 to 0.33 LSB above ideal, which its own error_lsb of 1 also shows. At ss_cold
+the transistor run gives the ideal codes, and the model reads 55 and 968 at the two ends of
+scale against 56 and 967. Its gain is 0.03% to 0.17% above the transistors'. The front end's
+sampling gain, which the model does not take, is 0.09% low at ss_cold (fitted sine against its
+source in the model bench), which is of that size. This was not checked further.
