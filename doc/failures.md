@@ -318,7 +318,9 @@ stops as the sine begins. These took 273 s of simulator CPU at tt and 255 s at s
 bench ran before (model bench on commit 2ebc2b3, the same decks without the instances).
 
 model_lsb still reads 1 LSB at tt and ss_cold (dc_codes bench, model against schematic cells
-with the extracted array). At tt the noiseless model gives the ideal code at all six levels,
+with the extracted array). At tt the old instance differed by 1 LSB at four of the six levels
+and the noiseless one differs at two (dc_codes bench at tt on commits 2ebc2b3 and 70ee044, the
+same transistor codes in both). The noiseless model gives the ideal code at all six levels,
 and the transistor run reads 237 and 604 where the ideal codes are 236 and 603. Its six codes
 fit a shift of 0.26 to 0.33 LSB above ideal, which its own error_lsb of 1 also shows. At ss_cold
 the transistor run gives the ideal codes, and the model reads 55 and 968 at the two ends of
