@@ -255,6 +255,80 @@ quantization errors. A 32-point record of an ideal 10-bit quantizer scatters by 
 from one such set to the next, so the change is not taken as a circuit effect. It was not
 separated further, and the row (at least 56 dB) is met with 2 dB to spare.
 
+Two parts of that reading were wrong. A code's distance from the fit says nothing about its
+decisions, because the redundancy absorbs a wrong decision. The decisions were checked later
+against the top-plate residue and none went wrong (next entry). The yardstick was also wrong.
+This converter is not an ideal 10-bit quantizer, because its last step W0 is 0.65 LSB, and its
+32-point record scatters by several dB. The conclusion that the loss is not a circuit effect
+holds.
+
+## Sine codes at ss_cold further from their fit than rounding
+At ss_cold the sine bench's calibrated codes lie 0.42 LSB rms from a fitted sine, against
+0.35 LSB for the rounded fit itself (0.26 and 0.20 LSB at tt), and the residue peaks at fs/2.
+That looked like an error that depends on the previous conversion. Each step of the
+conversion was checked on the sine bench's runs of commit 0233db5 at tt and ss_cold (schematic cells
+with the extracted array, `tran 0.1n`), with the top plates read 0.5 ns before each comparator
+clock as the volts-per-weight fit reads them.
+
+| check | tt | ss_cold |
+|---|---|---|
+| codes against the ideal code of the source at the sampling instant, LSB rms and largest | 1.79, 3 | 1.99, 3 |
+| the same with the source taken 345 ps (tt) and 379 ps (ss_cold) earlier | 0.35, 1 | 0.53, 1 |
+| sampled top plate against a sine fitted to it, LSB rms | 0.045 | 0.076 |
+| decisions that agree with the sign of their residue | 383 of 384 | 384 of 384 |
+| largest residue change over the last ns before the read, LSB | 0.021 | 0.017 |
+| residues after bit 0 inside 0 to W0 | 31 of 32 | 32 of 32 |
+| top-plate charge against the netlist weights at bit 0, mean, LSB | +0.03 | +0.13 |
+| the same beyond a sine fit, LSB rms | 0.03 | 0.06 |
+
+The codes follow the source late because the top plates track it through the switch and the
+100 ohm source, so the held value is the source's value about 0.36 ns before the sampling
+control falls. The one decision at tt that disagrees had a residue of -0.04 mV, and the
+redundancy absorbed it. An ideal SAR with the netlist weights and a comparator at zero, run on
+each sampled top-plate value plus the measured charge error, gives all 32 netlist-weighted
+codes at both corners. The sampling switch, S_eq, the comparator's timing and the bit settling
+therefore add nothing. A regression of the sampled value's error on the previous code gives
+at most 0.002 LSB for a full-scale previous code.
+
+The error beyond rounding is the converter's own quantization. Bit 0 weighs W0 = 0.65 LSB, so
+the last decision leaves up to W0 of residue. Together with the rounding to 10 bits the error
+is the square root of (1 + W0^2)/12, 0.34 LSB rms instead of 0.29 LSB. The second half of the
+32-point record mirrors the first, so it holds only 16 independent errors and scatters widely.
+Over 200 sub-LSB offsets added to the sampled top plates, the ideal SAR with the measured charge
+error gives 60.2 dB on average at ss_cold (58.7 to 61.9 dB from the 5th to the 95th percentile)
+and 61.4 dB at tt (58.4 to 63.5 dB). At the runs' own offset it gives 58.74 and 63.50 dB, the
+netlist-weighted figures. The fs/2 peak belongs to the same quantization. The charge error
+alone, unquantized, puts -92 dBc into the fs/2 bin at ss_cold, against -67 dBc in the residue of
+the calibrated codes, while the ideal SAR on the sampled plates with only the error's mean of
+0.13 LSB added puts -64 dBc there.
+
+The calibrated codes read 58.03 and 62.25 dB, against 58.74 and 63.50 dB with the netlist
+weights. The calibrated codes lie 0.32 and 0.30 LSB rms from the unrounded netlist-weighted
+sums, about one rounding, and a fit of that difference on bits 6 to 11 finds no weight off by
+more than 0.3 LSB.
+
+The charge error builds up over the first seven decisions, while the comparator's floating tail
+falls from about 0.7 V to 0.3 V as the residue shrinks (a rerun of the first four conversions of
+the ss_cold deck with the comparator's nodes saved). Its sign follows the sign of the sample,
+and the comparator discharges the tail at every decision, so it carries nothing from one
+conversion to the next.
+
+The figure also moves with the simulator's settings. The same ss_cold deck run with
+`.option chgtol=5e-15` and `tran 0.1n 10.97u 0 1n` read 59.63 dB (59.86 dB with the netlist
+weights), and 12 of its 32 codes moved by one. Its sampling control fell 38 ps earlier in every
+conversion, because the controller's edges land on other time points, and apart from that shift
+the sampled values agree with the run of commit 0233db5 to 0.028 LSB rms. Its charge error (+0.127 LSB
+mean, 0.057 LSB rms beyond the fit) and its decisions, all 384 in agreement with their residues,
+are those of that run.
+
+Nothing in the circuit was changed. A decision of W0/2 on the d-DAC after bit 0 would raise the
+ideal SAR's average over the same offsets from 60.2 to 61.4 dB at ss_cold and from 61.4 to
+61.6 dB at tt, but the 16-clock frame has no clock left for it. The model needs no term in the
+previous code. If the quadrature part of the charge error is put down to the previous code, its
+coefficient is at most 3e-4 LSB per LSB at tt and 2e-4 at ss_cold, which acts on a sine as a
+small filter. The charge error's mean and its part in step with the sample are an offset and a
+gain error of about 2e-4, which change neither SNDR nor INL.
+
 ## Model test timed out in CI
 The model's run test wrote a parameter file for the bench's 200 instances and read only the
 first, and it stopped the binary after 120 s. In a CI run on commit 4ad70ae, with other
