@@ -319,7 +319,9 @@ weights), and 12 of its 32 codes moved by one. Its sampling control fell 38 ps e
 conversion, because the controller's edges land on other time points, and apart from that shift
 the sampled values agree with the run of commit 0233db5 to 0.028 LSB rms. Its charge error (+0.127 LSB
 mean, 0.057 LSB rms beyond the fit) and its decisions, all 384 in agreement with their residues,
-are those of that run.
+are those of that run. At tt the same settings moved the sampling control by 17 ps and left all
+32 codes, and 62.25 dB, as they were. Two decisions there, on residues under 0.04 mV, disagree
+with their residues and are absorbed.
 
 Nothing in the circuit was changed. A decision of W0/2 on the d-DAC after bit 0 would raise the
 ideal SAR's average over the same offsets from 60.2 to 61.4 dB at ss_cold and from 61.4 to
