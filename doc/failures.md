@@ -323,6 +323,11 @@ are those of that run. At tt the same settings moved the sampling control by 17 
 32 codes, and 62.25 dB, as they were. Two decisions there, on residues under 0.04 mV, disagree
 with their residues and are absorbed.
 
+The charge error is not the simulator's. The first four conversions of the ss_cold deck, rerun
+with `.option reltol=1e-4 chgtol=1e-16`, took the same raw decisions. Their sampled values moved
+by 0.059 LSB rms (0.085 LSB largest), and their charge error matched the run of commit 0233db5
+at every decision to 0.004 LSB.
+
 Nothing in the circuit was changed. A decision of W0/2 on the d-DAC after bit 0 would raise the
 ideal SAR's average over the same offsets from 60.2 to 61.4 dB at ss_cold and from 61.4 to
 61.6 dB at tt, but the 16-clock frame has no clock left for it. The model needs no term in the
