@@ -583,7 +583,7 @@ def nominal_parameters(path, groups, blocks, corner, full_scale, levels, repeats
     return len(repeated)
 
 
-def nominal_codes(run_folder, corner, levels, repeats=1):
+def nominal_codes(run_folder, corner, levels, repeats=1, sampling_gain=False):
     """Codes of the model's nominal instance at this corner, the last of each level's conversions.
 
     The instance takes the comparator-on-DAC thresholds, the nominal comparator's supply
@@ -599,10 +599,16 @@ def nominal_codes(run_folder, corner, levels, repeats=1):
     with cpu_of("supply searches"):
         supply = supply_sensitivity(run_folder, corner.vdd)
     guess = nominal_volts(capacitors, corner.vref, 0.0)
-    with cpu_of("bit 11 step"):
-        bit11, _, _ = front_end(run_folder, corner.vdd, corner.vref, guess.sum() - 32 * guess[0], sine=False)
+    with cpu_of("front-end deck" if sampling_gain else "bit 11 step"):
+        bit11, _, fitted = front_end(run_folder, corner.vdd, corner.vref, guess.sum() - 32 * guess[0], sine=sampling_gain)
     device = device_load(capacitors, corner.vref, bit11)
     print(f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
+
+    # scale a sine's samples by the gain that the front-end deck's held sine shows
+    if sampling_gain:
+        gain = fitted / (10 ** (LEVEL_DBFS / 20) * (guess.sum() - 32 * guess[0]) / 2)
+        print(f"front end's sampling gain {gain:.6f}", flush=True)
+        levels = [gain * level for level in levels]
 
     # convert the levels
     volts = nominal_volts(capacitors, corner.vref, device)

@@ -6,9 +6,11 @@ import sys
 
 import numpy
 
+import model
+import sine_errors
 import wholechip
 from wholechip import COMMON_MODE, FRAME
-from ovecal import spectrum
+from ovecal import records, spectrum
 
 SAMPLES = 32
 CYCLES = 15
@@ -71,17 +73,42 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
     energy = (vdd * numpy.trapezoid(-supply["avdd"][window], span) + vref * numpy.trapezoid(-supply["vref"][window], span))
     power = energy / (span[-1] - span[0])
 
+    # codes against the ideal codes of the source where the top plates held it
+    def source(instant):
+        return amplitude * math.sin(2 * math.pi * frequency * instant)
+
+    held = [wholechip.volts_per_weight(time, values, conversion, bit_weights, vref)[1] for conversion in found]
+    delay = sine_errors.aperture_delay(found, held, source)
+    at_edge = sine_errors.code_errors(found, source, scale, total)
+    errors = sine_errors.code_errors(found, source, scale, total, delay)
+    print(f"top plates hold the source {-delay * 1e12:.0f} ps before the sampling control falls", flush=True)
+    print(at_edge.line("source at the sampling control's edge (diagnostic)"), flush=True)
+    print(errors.line(f"source {-delay * 1e12:.0f} ps earlier"), flush=True)
+
+    # the model's noiseless nominal instance on the same instants, with the front end's gain from its own deck
+    levels = [source(conversion["instant"] + delay) for conversion in found]
+    modelled = numpy.array(model.nominal_codes(run_folder, bench.corner, levels, sampling_gain=True), dtype=float)
+    ours = numpy.array([c["code"] for c in found], dtype=float)
+    model_rms = float(numpy.sqrt(numpy.mean((modelled - ours) ** 2)))
+    print(f"model codes: {modelled.astype(int).tolist()}", flush=True)
+    print(f"model against the controller on transistors: {model_rms:.3f} LSB rms, "
+          f"{int(numpy.abs(modelled - ours).max())} LSB largest", flush=True)
+
     print(f"controller codes: {[c['code'] for c in found]}")
     print(f"netlist-weighted codes: {codes}")
     print(f"netlist_sndr_db = {netlist_sndr:.2f}")
     print(f"sim_rate_us_per_minute = {stop * 1e6 / minutes:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    print(f"aperture_delay_ps = {-delay * 1e12:.1f}")
+    print(f"code_error_rms_lsb = {errors.rms:.3f}")
+    print(f"code_error_max_lsb = {errors.largest}")
+    print(f"model_rms_lsb = {model_rms:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except wholechip.BenchError as error:
+    except (wholechip.BenchError, records.RecordError, model.RecordError, ValueError, OSError) as error:
         print(f"sine failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -59,21 +59,25 @@ def code_errors(found, source, volts_per_weight, total, delay=0.0):
     return CodeErrors(codes - ideal, ideal, delay)
 
 
-def aperture_delay(found, source, volts_per_weight, total, span=2e-9):
-    """The delay after the sampling instant at which the source best explains the codes.
+def aperture_delay(found, sampled, source, span=2e-9):
+    """The delay after the sampling instant at which the source best matches the held top plates.
 
-    The switch opens a little after the falling edge of the sampling control, so the codes
-    follow the source some hundreds of picoseconds late. The fit is on the unrounded codes,
-    which makes it smooth in the delay, and it searches span either side of zero.
+    sampled holds each conversion's sampled difference in volts (wholechip.volts_per_weight).
+    The top plates follow the source through the switch and the source resistance, so they
+    hold its value some hundreds of picoseconds before the sampling control falls. A gain and
+    an offset are fitted with the delay, and the codes take no part in it.
     """
     instants = check(found)
-    codes = numpy.array([int(conversion["code"]) for conversion in found], dtype=float)
+    held = numpy.asarray(sampled, dtype=float)
+    if held.shape != instants.shape or not numpy.all(numpy.isfinite(held)):
+        raise ValueError(f"{held.size} sampled values for {instants.size} conversions, or one is not a number")
 
-    # spread the codes' sum of squares over a grid, then refine about its least
+    # spread of the held values about a gain and offset of the delayed source
     def spread(delay):
-        exact = numpy.array([511.5 + 1023.0 * float(source(instant + delay)) / (volts_per_weight * total)
-                             for instant in instants])
-        return float(numpy.sum((codes - exact) ** 2))
+        values = numpy.array([float(source(instant + delay)) for instant in instants])
+        rows = numpy.column_stack([values, numpy.ones_like(values)])
+        solution, *_ = numpy.linalg.lstsq(rows, held, rcond=None)
+        return float(numpy.sum((held - rows @ solution) ** 2))
 
     grid = numpy.linspace(-span, span, 81)
     best = grid[int(numpy.argmin([spread(delay) for delay in grid]))]
@@ -81,4 +85,6 @@ def aperture_delay(found, source, volts_per_weight, total, span=2e-9):
     for _ in range(30):
         step /= 2
         best = min((best - step, best, best + step), key=spread)
+    if abs(best) >= span:
+        raise ValueError(f"the held values fit no delay within {span * 1e9:.1f} ns of the sampling instant")
     return float(best)

@@ -61,15 +61,24 @@ def test_scale_and_sign_errors_are_caught():
 
 
 def test_aperture_delay_is_found():
-    # codes taken 380 ps before each instant, as the top plate lags the source
+    # top plates holding the source 380 ps before each instant, with a gain and an offset
     found = record(shift=-380e-12)
-    delay = sine_errors.aperture_delay(found, source, VOLTS_PER_WEIGHT, TOTAL)
+    held = [0.97 * source(conversion["instant"] - 380e-12) + 2e-3 for conversion in found]
+    delay = sine_errors.aperture_delay(found, held, source)
     plain = sine_errors.code_errors(found, source, VOLTS_PER_WEIGHT, TOTAL)
     late = sine_errors.code_errors(found, source, VOLTS_PER_WEIGHT, TOTAL, delay)
     print(f"fitted delay {delay * 1e12:.0f} ps; {plain.line('at the instant')}; {late.line('at the delay')}")
-    assert delay == pytest.approx(-380e-12, abs=30e-12)
+    assert delay == pytest.approx(-380e-12, abs=1e-12)
     assert plain.largest >= 2
-    assert late.largest <= 1
+    assert late.largest == 0
+
+
+def test_aperture_delay_refuses_bad_plates():
+    found = record()
+    with pytest.raises(ValueError):
+        sine_errors.aperture_delay(found, [0.0] * 31, source)
+    with pytest.raises(ValueError):
+        sine_errors.aperture_delay(found, [float("nan")] * 32, source)
 
 
 @pytest.mark.parametrize("garbled", [
