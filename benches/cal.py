@@ -18,6 +18,12 @@ RIPPLE_FREQUENCY = 13e6
 PHASES = 5
 LOW_SUPPLY = 1.7
 HIGH_SUPPLY = 1.9
+# search grid, and each range in cells: the nominal's each side of zero, the others each side of the nominal's cell
+CELLS_PER_LSB = 8
+NOMINAL_CELLS = 17
+RIPPLE_CELLS = 15
+SUPPLY_CELLS = 10
+GOLDEN_SECTION = 0.381966
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
 BITS = [f"b{i}_d" for i in range(12)]
 CODES = [f"dd{i}_d" for i in range(5)]
@@ -26,11 +32,82 @@ OUTPUTS = ["done", "cal_busy", "cal_fault"] + wholechip.RAW + wholechip.CODE + w
 
 
 class Search:
-    """A bisection of the differential input for the mid-scale transition, one probe per conversion."""
+    """A search for the mid-scale transition over a range of grid cells.
 
-    def __init__(self, name, centre, span, steps):
-        self.name, self.centre, self.span, self.steps = name, centre, span, steps
-        # steps is the number of probes that the schedule gives the search
+    The nominal range is counted from zero and every other range from the lower edge of the
+    nominal's final cell, so all searches end on one grid.
+    """
+
+    def __init__(self, name, first, last, shifted=True):
+        self.name, self.first, self.last, self.shifted = name, first, last, shifted
+
+    @property
+    def cells(self):
+        return self.last - self.first
+
+
+def delayed_reach(probes):
+    """Cells that back-to-back probes resolve when each result arrives two conversions later."""
+    smaller, larger = 1, 2
+    for _ in range(probes - 1):
+        smaller, larger = larger, smaller + larger
+    return larger
+
+
+def probes_needed(cells, back_to_back):
+    count = 1
+    while (delayed_reach(count) if back_to_back else 2 ** count) < cells:
+        count += 1
+    return count
+
+
+def schedule(vdd):
+    """Conversions after calibration, each with the search it serves and the alters that run during it."""
+    conversions = []
+    searches = {}
+
+    def convert(name=None, actions=()):
+        conversions.append({"search": name, "actions": list(actions)})
+
+    def change(actions):
+        # run the alters during a conversion that serves no search, then let one more settle
+        convert(actions=actions)
+        convert()
+
+    # nominal supply, one probe in every conversion
+    searches["nominal"] = Search("nominal", -NOMINAL_CELLS, NOMINAL_CELLS, shifted=False)
+    for _ in range(probes_needed(searches["nominal"].cells, back_to_back=True)):
+        convert("nominal")
+
+    # ripple, one search for each phase that 13 MHz takes at 5 MS/s
+    change(["alter vripple dc = 1"])
+    for phase in range(PHASES):
+        searches[f"ripple{phase}"] = Search(f"ripple{phase}", -RIPPLE_CELLS, RIPPLE_CELLS + 1)
+    for _ in range(probes_needed(2 * RIPPLE_CELLS + 1, back_to_back=False)):
+        for phase in range(PHASES):
+            convert(f"ripple{phase}")
+
+    # supply steps; the corner's own supply was searched above
+    ripple_off = ["alter vripple dc = 0"]
+    for label, level in (("low", LOW_SUPPLY), ("high", HIGH_SUPPLY)):
+        if abs(level - vdd) < 1e-6:
+            continue
+        change(ripple_off + [f"alter vavdd dc = {level}", f"alter vdvdd dc = {level}"])
+        ripple_off = []
+        searches[label] = Search(label, -SUPPLY_CELLS, SUPPLY_CELLS + 1)
+        for _ in range(probes_needed(searches[label].cells, back_to_back=True)):
+            convert(label)
+    return conversions, searches
+
+
+def stop_times(conversions):
+    """Stops 0.6 of a frame into each conversion, from the one before the first to the one after the last.
+
+    The stop in conversion n - 1 sets the input of conversion n and reads the code of
+    conversion n - 2, the latest that the controller has put out by then. The last stop
+    ends the transient.
+    """
+    return [FIRST_CONVERSION + (n - 0.4) * FRAME for n in range(len(conversions) + 2)]
 
 
 def tone(amplitude, stop):
@@ -44,97 +121,84 @@ def tone(amplitude, stop):
     return " ".join(points)
 
 
-def control_script(plan, stop, vdd, saves, devices):
-    """Stops once a frame: read the last code, update its search, set the next input."""
+def update_lines(conversions, n):
+    """Narrow the search of conversion n - 2 with its code, unless its probe has left the range."""
+    if n < 2 or not conversions[n - 2]["search"]:
+        return []
+    name, probe = conversions[n - 2]["search"], f"probe{n - 2}"
+    return [f'echo "conversion {n - 2} {name} $&{probe} $&code"',
+            f"if {probe} gt lo_{name}",
+            f"  if {probe} lt hi_{name}",
+            "    if code gt 511.5",
+            f"      let hi_{name} = {probe}",
+            "    else",
+            f"      let lo_{name} = {probe}",
+            "    end",
+            "  end",
+            "end"]
+
+
+def probe_lines(conversions, searches, n):
+    """Place the probe of conversion n in cells."""
+    name = conversions[n]["search"]
+    search = searches[name]
+    lines = []
+    if search.shifted and all(conversion["search"] != name for conversion in conversions[:n]):
+        lines += [f"let lo_{name} = lo_nominal + {search.first}", f"let hi_{name} = lo_nominal + {search.last}",
+                  f"let first_{name} = lo_{name}", f"let last_{name} = hi_{name}"]
+    pending = n > 0 and conversions[n - 1]["search"] == name
+    if pending or (n + 1 < len(conversions) and conversions[n + 1]["search"] == name):
+        # Probes come back to back and each result arrives two conversions later, so split the
+        # larger side of the unread probe at the golden section (Fibonacci search). A range of
+        # a Fibonacci number of cells then closes on one cell.
+        lines += [f"let lower = lo_{name}", f"let upper = hi_{name}"]
+        if pending:
+            previous = f"probe{n - 1}"
+            lines += [f"if {previous} gt lo_{name}",
+                      f"  if {previous} lt hi_{name}",
+                      f"    if ({previous} - lo_{name}) ge (hi_{name} - {previous})",
+                      f"      let upper = {previous}",
+                      "    else",
+                      f"      let lower = {previous}",
+                      "    end",
+                      "  end",
+                      "end"]
+        lines.append(f"let probe{n} = lower + floor({GOLDEN_SECTION} * (upper - lower) + 0.5)")
+    else:
+        lines.append(f"let probe{n} = lo_{name} + floor((hi_{name} - lo_{name}) / 2)")
+    return lines
+
+
+def control_script(conversions, searches, stops, cell_volts, vdd, saves, devices):
+    """Stops once a frame: read the latest code, update its search, run the alters, set the next input."""
     half = vdd / 2
     # ngspice reads ">" in a control line as a redirection, so comparisons use gt
     code = " + ".join(f"{1 << n}*(v(code{n})[length(v(code{n}))-1] gt {half})" for n in range(10))
-    lines = [".control", "set num_threads=1", f"save {saves}"]
-    searches = {entry["search"].name: entry["search"] for entry in plan if entry["search"]}
-    for search in searches.values():
-        if search.centre is not None:
-            lines += [f"let lo_{search.name} = {search.centre - search.span}",
-                      f"let hi_{search.name} = {search.centre + search.span}",
-                      f"let probe_{search.name} = {search.centre}"]
-    started = {name for name, search in searches.items() if search.centre is not None}
-    lines += ["let probe = 0", f"stop when time = {plan[0]['stop']:.6e}", f"tran 0.25n {stop:.6e}"]
-    for previous, entry in zip([None] + plan[:-1], plan):
-        if previous is not None:
-            lines += [f"stop when time = {entry['stop']:.6e}", "resume"]
+    nominal = searches["nominal"]
+    lines = [".control", "set num_threads=1", f"save {saves}",
+             f"let lo_nominal = {nominal.first}", f"let hi_nominal = {nominal.last}",
+             f"let first_nominal = {nominal.first}", f"let last_nominal = {nominal.last}",
+             f"stop when time = {stops[0]:.6e}", f"tran 0.25n {stops[-1]:.6e}"]
+    for n in range(len(stops)):
+        if 0 < n < len(stops) - 1:
+            lines += [f"stop when time = {stops[n]:.6e}", "resume"]
+        elif n == len(stops) - 1:
+            lines.append("resume")
         lines.append(f"let code = {code}")
-        done = entry["result_of"]
-        if done and done["search"]:
-            name = done["search"].name
-            lines += [f"if code gt 511.5", f"  let hi_{name} = probe_{name}", "else", f"  let lo_{name} = probe_{name}", "end",
-                      f"let probe_{name} = (lo_{name} + hi_{name}) / 2"]
-        for action in entry["actions"]:
-            lines.append(action)
-        upcoming = entry["input_for"]
-        if upcoming and upcoming["search"]:
-            name = upcoming["search"].name
-            if name not in started:
-                # later searches start from the nominal transition
-                span = upcoming["search"].span
-                lines += [f"let lo_{name} = (lo_nominal + hi_nominal) / 2 - {span}",
-                          f"let hi_{name} = (lo_nominal + hi_nominal) / 2 + {span}",
-                          f"let probe_{name} = (lo_nominal + hi_nominal) / 2"]
-                started.add(name)
-            lines += [f"let probe = probe_{name}"]
-        lines += ["let plus = probe / 2", "let minus = -probe / 2",
-                  "alter vinp_dc dc = $&plus", "alter vinn_dc dc = $&minus"]
-    lines += ["resume"]
-    for name in sorted({entry["search"].name for entry in plan if entry["search"]}):
-        lines.append(f'echo "search {name} $&lo_{name} $&hi_{name}"')
+        lines += update_lines(conversions, n)
+        if 0 < n <= len(conversions):
+            lines += conversions[n - 1]["actions"]
+        if n < len(conversions) and conversions[n]["search"]:
+            lines += probe_lines(conversions, searches, n)
+            lines += [f"let plus = probe{n} * {cell_volts / 2:.6e}", "let minus = -plus",
+                      "alter vinp_dc dc = $&plus", "alter vinn_dc dc = $&minus"]
+    for name in searches:
+        lines.append(f'echo "search {name} $&lo_{name} $&hi_{name} $&first_{name} $&last_{name}"')
     # list each array capacitor on its own, because show cuts long names in a group
     for index, device in enumerate(devices):
         lines += [f'echo "drawn {index}"', f"show {device} : capacitance"]
     lines += ["linearize", f"wrdata cal.txt {saves}", ".endc"]
     return "\n".join(lines)
-
-
-def schedule(vdd, lsb_volts):
-    """Conversions after calibration, each with the search it serves and the actions before it.
-
-    Actions run at the stop before a conversion, which falls inside the previous
-    conversion, so every action follows a conversion that serves no search.
-    """
-    conversions = []
-    searches = {"nominal": Search("nominal", 0.0, 2 * lsb_volts, 5)}
-
-    def add(search=None, actions=()):
-        conversions.append({"search": search, "actions": list(actions)})
-
-    # nominal supply, no ripple: one probe every other conversion
-    for step in range(5):
-        add(searches["nominal"])
-        add()
-
-    # ripple: five interleaved searches, one for each phase that 13 MHz takes at 5 MS/s
-    add(actions=["alter vripple dc = 1"])
-    add()
-    for phase in range(PHASES):
-        searches[f"ripple{phase}"] = Search(f"ripple{phase}", None, lsb_volts, 4)
-    for step in range(4):
-        for phase in range(PHASES):
-            add(searches[f"ripple{phase}"])
-    add()
-    add(actions=["alter vripple dc = 0"])
-
-    # supply steps; the corner's own supply was searched above
-    for label, level in (("low", LOW_SUPPLY), ("high", HIGH_SUPPLY)):
-        if abs(level - vdd) < 1e-6:
-            continue
-        add(actions=[f"alter vavdd dc = {level}", f"alter vdvdd dc = {level}"])
-        add()
-        searches[label] = Search(label, None, lsb_volts, 4)
-        for step in range(4):
-            add(searches[label])
-            add()
-
-    # two more stops read the last results
-    add()
-    add()
-    return conversions, searches
 
 
 def main():
@@ -143,19 +207,15 @@ def main():
     vdd, vref = bench.corner.vdd, bench.corner.vref
     cells_path = wholechip.setting("netlist")
     lsb_volts = total * 0.975 * vref / 1023
+    cell_volts = lsb_volts / CELLS_PER_LSB
 
-    conversions, searches = schedule(vdd, lsb_volts)
-    stop = FIRST_CONVERSION + (len(conversions) + 2) * FRAME
-    plan = []
-    for n, conversion in enumerate(conversions):
-        actions = list(conversion["actions"])
-        plan.append({
-            "stop": FIRST_CONVERSION + (n - 1) * FRAME + 0.6 * FRAME,
-            "result_of": conversions[n - 2] if n >= 2 else None,
-            "input_for": conversion,
-            "search": conversion["search"],
-            "actions": actions,
-        })
+    conversions, searches = schedule(vdd)
+    stops = stop_times(conversions)
+    stop = stops[-1]
+    probes = {name: sum(conversion["search"] == name for conversion in conversions) for name in searches}
+    print(f"schedule: {len(conversions)} conversions after calibration, probes "
+          + ", ".join(f"{name} {count}" for name, count in probes.items())
+          + f", grid {cell_volts * 1e6:.2f} uV (1/{CELLS_PER_LSB} LSB)", flush=True)
 
     stimulus = wholechip.supplies(vdd, vref, ripple=(RIPPLE_PEAK, RIPPLE_FREQUENCY)) + f"""
 vtone tone 0 pwl({tone(0.45 * lsb_volts * 1023, FIRST_CONVERSION - FRAME)})
@@ -168,7 +228,7 @@ rinn inn_source vinn 100
 """ + wholechip.instance()
     saves = " ".join(wholechip.probe(name) for name in PROBES) + " " + " ".join(f"v({name})" for name in OUTPUTS)
     capacitors = array_capacitors(cells_path)
-    control = control_script(plan, stop, vdd, saves, [entry[4] for entry in capacitors])
+    control = control_script(conversions, searches, stops, cell_volts, vdd, saves, [entry[4] for entry in capacitors])
 
     began = clock.time()
     output = wholechip.run("cal", wholechip.deck("* ovecal cal", stimulus, control, run_folder), run_folder)
@@ -178,7 +238,7 @@ rinn inn_source vinn 100
     time, values = wholechip.read_columns(run_folder / "cal.txt", PROBES + OUTPUTS)
     drawn = drawn_weights(output, capacitors)
     report_mct(time, values, vdd, drawn)
-    report_supply(output, time, values, vdd, vref, drawn, conversions)
+    report_supply(output, time, values, vdd, vref, drawn, searches, cell_volts)
 
 
 ARRAY_PATH = "xdut.xcore.xdac.xarray"
@@ -282,24 +342,45 @@ def report_nominal(time, values, vdd):
     print(f"nominal_bits = {sum(flags)}")
 
 
-def report_supply(output, time, values, vdd, vref, drawn, conversions):
-    found = dict(re.findall(r"(?m)^search (\w+) (\S+ \S+)$", output))
-    results = {}
-    for name, pair in found.items():
-        low, high = map(float, pair.split())
-        results[name] = (low + high) / 2
+def read_searches(output, searches):
+    """Final cell and range of every search, in cells, from the control script's listing."""
+    found = {}
+    for name, *numbers in re.findall(r"(?m)^search (\w+) (\S+) (\S+) (\S+) (\S+)$", output):
+        found[name] = tuple(round(float(number)) for number in numbers)
+    missing = [name for name in searches if name not in found]
+    if missing:
+        raise wholechip.BenchError(f"the searches {missing} did not report")
+    return found
+
+
+def check_searches(found):
+    """Fail on a search that did not close on one cell or that closed at an end of its range."""
+    for name, (low, high, first, last) in found.items():
+        if high - low != 1:
+            raise wholechip.BenchError(f"search {name} ended on cells {low} to {high}, not on one cell")
+        if low == first or high == last:
+            raise wholechip.BenchError(f"search {name} ended at an end of its range ({first} to {last} cells), "
+                                       f"so its transition may lie outside it")
+
+
+def report_supply(output, time, values, vdd, vref, drawn, searches, cell_volts):
+    found = read_searches(output, searches)
+    for name, (low, high, first, last) in found.items():
+        print(f"search {name}: cell {low} to {high} of {first} to {last}, "
+              f"{low * cell_volts * 1e3:+.4f} to {high * cell_volts * 1e3:+.4f} mV", flush=True)
+    check_searches(found)
+    results = {name: (low + high) / 2 * cell_volts for name, (low, high, _, _) in found.items()}
+
     conversions_done = wholechip.conversions(time, values, vdd, first_after=FIRST_CONVERSION - FRAME / 2)
     if not conversions_done:
         raise wholechip.BenchError("no conversion finished after calibration")
     scale, _ = wholechip.volts_per_weight(time, values, conversions_done[0], drawn["bits"], vref)
     lsb = scale * (drawn["bits"].sum() - 32 * drawn["bits"][0]) / 1023
-    for name, level in sorted(results.items()):
-        print(f"transition {name}: {level / lsb:+.3f} LSB", flush=True)
-    if "nominal" not in results or not all(f"ripple{p}" in results for p in range(PHASES)):
-        raise wholechip.BenchError(f"the searches did not all report: {sorted(results)}")
-    low = results.get("low", results["nominal"]) if abs(vdd - LOW_SUPPLY) > 1e-6 else results["nominal"]
-    high = results.get("high", results["nominal"]) if abs(vdd - HIGH_SUPPLY) > 1e-6 else results["nominal"]
-    ripple = max(abs(results[f"ripple{p}"] - results["nominal"]) for p in range(PHASES))
+    for name, level in results.items():
+        print(f"transition {name}: {level / lsb:+.4f} LSB", flush=True)
+    low = results.get("low", results["nominal"])
+    high = results.get("high", results["nominal"])
+    ripple = max(abs(results[f"ripple{phase}"] - results["nominal"]) for phase in range(PHASES))
     print(f"step_lsb = {abs(high - low) / lsb:.4f}")
     print(f"ripple_lsb = {ripple / lsb:.4f}")
 
