@@ -3,6 +3,7 @@
 
 import math
 import re
+import resource
 import sys
 import time as clock
 
@@ -230,10 +231,13 @@ rinn inn_source vinn 100
     capacitors = array_capacitors(cells_path)
     control = control_script(conversions, searches, stops, cell_volts, vdd, saves, [entry[4] for entry in capacitors])
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = clock.time()
     output = wholechip.run("cal", wholechip.deck("* ovecal cal", stimulus, control, run_folder), run_folder)
-    minutes = (clock.time() - began) / 60
-    print(f"simulated {stop * 1e6:.2f} us in {minutes:.1f} CPU minutes", flush=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    print(f"simulated {stop * 1e6:.2f} us in {cpu:.1f} CPU minutes ({(clock.time() - began) / 60:.1f} minutes wall)",
+          flush=True)
 
     time, values = wholechip.read_columns(run_folder / "cal.txt", PROBES + OUTPUTS)
     drawn = drawn_weights(output, capacitors)
