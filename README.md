@@ -65,11 +65,12 @@ is timed at 1.60 V, below the specification's supply range. The controller's pow
 timer's figure at the fast corner with its default switching activity, and it is printed
 beside the analog power, never added to it.
 
-The mid-scale searches resolve about 0.06 LSB, so a shift of 0.00 LSB means under that. The
-six listed misses of the logic bench come from three cases whose stored top weight lies just
-over 1 LSB from its true value under 0.5 mV of comparator noise, so that 10 to 104 of their 2048
-ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The datasheet has
-the block figures at the four crossings of the supply and temperature ranges.
+The cal bench finds every mid-scale transition to a cell of 1/8 LSB, and all its searches end
+on one grid, so a shift of 0 LSB means under 1/8 LSB and 0.125 LSB means between 0 and 1/4 LSB.
+The six listed misses of the logic bench come from three cases whose stored top weight lies
+just over 1 LSB from its true value under 0.5 mV of comparator noise, so that 10 to 104 of
+their 2048 ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The
+datasheet has the block figures at the four crossings of the supply and temperature ranges.
 
 ## Set-up and use
 
