@@ -268,3 +268,47 @@ script stopped there. The budget now counts 0.40 ns as the least delay and 1.85 
 lines, which still leaves the DAC 5.05 ns to settle, and the flow prints the margin as a row
 instead of stopping. The flow run on that table gave setup +0.042 ns, hold +0.094 ns and a
 comparator-clock margin of +0.049 ns (flow bench, routed controller, commit 44cebd0's CI).
+
+## Supply rows read the search grid
+The cal bench found the nominal mid-scale transition on cells of 1/8 LSB with their edges on
+multiples of 1/8 LSB, but the ripple-phase and supply searches on cells of the same width
+centred on those multiples. A transition that did not move therefore printed as 1/16 LSB. In
+the CI run of commit 0233db5 (cal bench, schematic cells with the extracted array) ripple_lsb
+was 0.0620 to 0.0628 at every corner and in every mismatch draw, and step_lsb was 0.0000,
+0.0620, 0.0628 or 0.1247 for the same reason. A probe's code reaches the outputs only after the
+next conversion has sampled, so it can steer the conversion after that. Each search left the
+conversion between its probes idle, and the bench ran 56 conversions after calibration at tt
+and 46 at ss_cold and ff_hot, and two more to read the last results.
+
+Every search now ends on one grid of 1/8 LSB cells, counted from the lower edge of the nominal
+search's final cell, so an unmoved transition reads 0. The nominal, low and high searches are
+Fibonacci searches with a probe in every conversion, which close 34 cells in 7 probes and 21
+cells in 6. The five ripple phases are interleaved bisections of 31 cells in 5 probes each. A
+shifted range reaches at least 9 cells (1.125 LSB) past either edge of the nominal cell, and a
+search that closes on an end cell fails the bench. The alters still run during a conversion
+that serves no search, followed by one settling conversion, and the transient ends once the
+last code has been read.
+
+| run | conversions after calibration | simulated | ngspice CPU | mct_error_w0 | nominal_bits | step_lsb | ripple_lsb |
+|---|---|---|---|---|---|---|---|
+| tt, before | 56 and 2 to read | 15.77 us | 18.8 min | 0.0254 | 0 | 0.0000 | 0.0623 |
+| tt, after | 50 | 14.29 us | 18.0 min | 0.0254 | 0 | 0.0000 | 0.0000 |
+| ss_cold, before | 46 and 2 to read | 13.77 us | 17.3 min | 0.0661 | 0 | 0.0620 | 0.0620 |
+| ss_cold, after | 42 | 12.69 us | 16.6 min | 0.0661 | 0 | 0.0000 | 0.0000 |
+
+The figures before come from the CI run of commit 0233db5, which printed wall time as CPU
+minutes (27.1 at tt and 21.2 at ss_cold), and their CPU was measured by running the same two
+decks again in ngspice. The figures after come from `signoff sim` runs of the cal bench on
+commit 21cf9a5, and their CPU from a second run of each, made like the runs of the decks before
+on a lightly loaded machine. Every run used schematic cells with the extracted array. The first
+runs after the change, on a fully loaded machine, took 21.0 and 19.1 CPU minutes for the same
+results, so the simulated time is the steadier measure.
+
+At both corners the new nominal cell (-0.228 to 0 mV) is the old one, and every ripple phase
+and supply step now lies in that cell, against the old cells of -0.114 to +0.114 mV. Each new
+cell overlaps its old one on -0.114 to 0 mV. The MCT lines were the same in both runs.
+
+The ripple phases take 25 of the 50 conversions at tt. A range of 1 LSB either side of a
+nominal cell needs 17 cells, or 19 with the end cells, which a bisection of 4 probes (16 cells)
+does not close. The settling conversion after each change of supply was kept, because no run
+has yet shown that the first conversion after a change gives the same transition.
