@@ -34,7 +34,7 @@ wrdata dc_codes.txt {saves}
 .endc
 """
     # run the model first, so that a failure there costs no transistor run
-    modelled = model.nominal_codes(run_folder, corner, levels, repeats=2)
+    modelled = model.nominal_codes(run_folder, corner, levels, repeats=2, sampling_gain=True)
 
     wholechip.run("dc_codes", wholechip.deck("* ovecal dc_codes", stimulus, control, run_folder), run_folder)
     print(f"simulated {stop * 1e6:.2f} us in {wholechip.spent['dc_codes']:.1f} CPU minutes", flush=True)
