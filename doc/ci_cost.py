@@ -21,8 +21,8 @@ def runs(report):
         yield part, bench, corner, log, folder / log.name.removesuffix(".cmd")
 
 
-def main():
-    report = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ovecal")
+def table(report):
+    """Each run's part, bench, corner, wall minutes, CPU minutes and where the CPU figure came from."""
     rows = []
     for part, bench, corner, started, finished in runs(report):
         if not finished.exists():
@@ -34,15 +34,33 @@ def main():
         rows.append((part, bench, corner, wall, cpu, source))
     if not rows:
         raise SystemExit(f"no runs under {report}")
+    return rows
 
-    print("| part | bench | corner or draw | wall min | CPU min | CPU from |")
+
+def main():
+    folders = [pathlib.Path(name) for name in sys.argv[1:]] or [pathlib.Path("build/signoff/ovecal")]
+    if len(folders) == 1:
+        rows = table(folders[0])
+        print("| part | bench | corner or draw | wall min | CPU min | CPU from |")
+        print("|---|---|---|---|---|---|")
+        for part, bench, corner, wall, cpu, source in rows:
+            print(f"| {part} | {bench} | {corner} | {wall:.1f} | {cpu:.1f} | {source} |")
+        print(f"| all | | | {sum(row[3] for row in rows):.1f} | {sum(row[4] for row in rows):.1f} | |")
+        return
+
+    # compare two reports bench by bench
+    old, new = table(folders[0]), table(folders[1])
+    keys = sorted({(row[0], row[1]) for row in old + new}, key=lambda key: (key[0] != "spec", key))
+    print("| part | bench | runs before | CPU min before | runs after | CPU min after |")
     print("|---|---|---|---|---|---|")
-    for part, bench, corner, wall, cpu, source in rows:
-        print(f"| {part} | {bench} | {corner} | {wall:.1f} | {cpu:.1f} | {source} |")
-    total = sum(row[4] for row in rows)
-    print(f"| all | | | {sum(row[3] for row in rows):.1f} | {total:.1f} | |")
-    for bench in sorted({row[1] for row in rows}):
-        print(f"{bench}: {sum(row[4] for row in rows if row[1] == bench):.1f} CPU minutes", file=sys.stderr)
+    for part, bench in keys:
+        before = [row for row in old if row[:2] == (part, bench)]
+        after = [row for row in new if row[:2] == (part, bench)]
+        print(f"| {part} | {bench} | {len(before)} | {sum(row[4] for row in before):.1f} | "
+              f"{len(after)} | {sum(row[4] for row in after):.1f} |")
+    total_old, total_new = sum(row[4] for row in old), sum(row[4] for row in new)
+    print(f"| all | | {len(old)} | {total_old:.1f} | {len(new)} | {total_new:.1f} |")
+    print(f"\nafter against before: {total_new / total_old:.0%}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,10 @@ the test or run in this repository that covers the fix. Findings R1 to R11 come 
 the first review. Findings S1 to S5 come from a second reading of the plan and were
 checked against the design as built. Findings V1 to V9 come from a review of the first
 whole circuit, read at its netlists, benches, controller, model and flow and at the
-waveforms of its sign-off run.
+waveforms of its sign-off run. Findings W1 to W10 come from a review of the signed-off
+circuit, which also reran CI on a clean clone and ran the comparator-on-DAC bench at the
+skewed process corners. Rows still open name the part that is not done; their items stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +222,81 @@ waveforms of its sign-off run.
      - The cmpdac bench runs the comparator on the analog core, and the cdac bench measures
        settling on the core with the comparator clocked as in conversion.
      - comparator_threshold_swing and dac_settling rows
+   * - W1
+     - critical
+     - The comparator's threshold balance on the DAC is a ratio of an LVT PMOS to vref against
+       an LVT NMOS to vss, so it follows the N/P skew: cmpdac's swing is 0.0074 W0 at tt and
+       0.064 at ss_cold, but 0.195 W0 at sf and 0.099 at fs (1.8 V, 27 C). No row checks it
+       with mismatch.
+     - Open. Matched return impedances in both driver legs, or a smaller kick, with a swing
+       row under mismatch, are the drawn core's work.
+     - comparator_threshold_swing at three corners; the mismatch row and the skewed corners
+       are not built yet
+   * - W2
+     - major
+     - About 34 uW of the 94.5 uW analog power is driver gate charge, the LSB-section drivers
+       are as large as the MSB ones, the pre-inverters overlap, and power_uw leaves out the
+       core's dvdd cells that drive analog loads.
+     - Open, with the drawn core.
+     - power row at tt (analog power from avdd and vref only)
+   * - W3
+     - minor
+     - The driver and d-DAC cells and the core's top plates, bottom-plate routes and dummy nets
+       carry no estimated wire capacitance.
+     - Open, with the drawn core. Note that the d-DAC's two switch trees hold 248 of the
+       core's MOSFETs, about 45% of every whole-circuit time point's device evaluations.
+     - not built yet
+   * - W4
+     - major
+     - The transistor sine at ss_cold lies 0.42 LSB rms from its fit against 0.35 LSB for the
+       rounded fit, with a peak at fs/2, and the model has no such error.
+     - Traced decision by decision on the sine runs of commit 0233db5: every decision agrees
+       with its residue, and an ideal SAR on the held top plates gives every netlist-weighted
+       code, so the switch, S_eq, the comparator's timing and the bit settling add nothing.
+       The excess is the converter's own quantization (bit 0 weighs 0.65 LSB) on a 32-point
+       record with 16 independent samples. The codes lag the source by 0.35 to 0.39 ns,
+       the top plates' tracking delay, which the bench measures on the held plates. The model
+       takes the front end's sampling gain (0.9990 at ss_cold) from its own front-end deck.
+       Nothing in the circuit was changed (Design failures, "Sine codes at ss_cold further from
+       their fit than rounding").
+     - sine_code_error, sine_code_error_largest and sine_model_agreement rows at three corners
+   * - W5
+     - minor
+     - The datasheet's ENOB and Walden figure came from the 32-sample transistor SNDR, which
+       mixes the converter's error with the luck of 32 rounding errors.
+     - Mended. The datasheet takes ENOB and both figures of merit from the 5th percentile of
+       the model's 200 instances at its worst corner, and the sine bench judges its codes
+       against the ideal codes of the sampled source.
+     - doc/results.py; sine_code_error rows
+   * - W6
+     - critical
+     - The controller has 11,575 cells and 1,698 flip-flops with no gated clock, and draws
+       several milliwatts.
+     - Open, with the controller's rebuild for power.
+     - flow power at the fast corner (timer's default activity)
+   * - W7
+     - major
+     - The logic bench's listed noisy cases forgive misses of any size, so a bit-11 mutant
+       stored 2.7 LSB high passes.
+     - Open, with the controller's rebuild.
+     - logic_bench row; the bounded cases are not built yet
+   * - W8
+     - major
+     - An offset beyond the offset step's range is stored without cal_fault.
+     - Open, with the controller's rebuild.
+     - not built yet
+   * - W9
+     - minor
+     - README no longer opens with a table of results.
+     - Open, with the controller's rebuild.
+     - reading README
+   * - W10
+     - critical
+     - CI ran past its 120 minutes on another 8-core machine, about 800 CPU minutes in all.
+     - Cheaper block runs (longer steps in the cmpdac, cdac and front-end decks, the model and
+       the co-simulated controller compiled at -O2), a noiseless nominal model instance that
+       runs only the three decks it needs, supply searches with a probe in every conversion,
+       and the input-pair fault on the comparator bench. The whole-circuit step cap was tried
+       and not taken, because it moved 12 of the 32 sine codes at ss_cold. The CPU aimed at
+       is not reached (README, "CI cost").
+     - README's CI times; budget_ci_time in signoff/pending

@@ -452,3 +452,59 @@ The ripple phases take 25 of the 50 conversions at tt. A range of 1 LSB either s
 nominal cell needs 17 cells, or 19 with the end cells, which a bisection of 4 probes (16 cells)
 does not close. The settling conversion after each change of supply was kept, because no run
 has yet shown that the first conversion after a change gives the same transition.
+
+## Whole-circuit step cap moved the sine codes at ss_cold
+To cut the whole-circuit benches' time points, the sine, dc_codes and ramp_start decks were
+run with `.option chgtol=5e-15` and `tran 0.1n STOP 0 1n` in place of `tran 0.1n STOP`. On the
+first 3 us of the sine deck at tt the top-plate difference, read 6.75 ns into each clock,
+lay 43 uV rms (201 uV largest) from a `reltol=1e-4` run, against 56 uV rms (186 uV) with
+`tran 0.1n`, with 17% fewer iterations (128,083 against 154,911). The sine and dc_codes
+benches were then run at tt and ss_cold with it (schematic cells with the extracted array).
+At tt the 32 sine codes and 62.25 dB were unchanged, and dc_codes moved one code by one, to
+its ideal value. At ss_cold 12 of the 32 sine codes moved by one and the SNDR read 59.63 dB
+against 58.03 dB, far more than a tenth of the row's margin. The sampling control fell 38 ps
+earlier in every conversion, because the controller's edges land on other time points, and
+the codes follow the source through the top plates' tracking delay. The ngspice CPU of the
+full runs did not fall measurably under the load of the time (22.5 against 22.2 minutes at
+tt), so the setting was not taken, and every whole-circuit bench keeps `tran 0.1n` (cal keeps
+`tran 0.25n`). A `bypass=1` run of the same 3 us was 3.5 mV off on the top plates and was
+not taken either.
+
+## Longer steps in the block decks
+The cmpdac deck runs with `tran 1n 2175n 0 3n` in place of `tran 0.1n 2175n`. It gave the same
+thresholds at tt (swing 0.0074086 against 0.0074085 W0) and at ss_cold (0.063459 W0 both),
+with 33% less ngspice CPU at tt (178 against 265 s, run side by side). The cdac deck runs at
+`tran 0.25n 750n` in place of `tran 0.1n 750n`: settle_w0 read 0.01749 against 0.01758 W0 at
+tt (192 against 228 s of CPU, run side by side) and 0.02199 against 0.02233 W0 at ss_cold,
+where a tenth of the margin is 0.023 W0. A 1 ns cap in the cdac deck read 0.01817 W0 at tt
+and was not taken. The co-simulated controller is compiled at -O2 in place of -Os, which took
+5% off a 1.2 us whole-circuit run with the same waveforms.
+
+## Sine codes against the held source at ss_cold
+The sine bench compares each calibrated code with the ideal code of the source where the top
+plates held it, through the volts per weight of the run. The held plates lag the source by
+0.35 to 0.39 ns (the switch and the 100 ohm source charging the array), which the bench fits on
+the held plate values with a gain and an offset, so that the codes take no part in the delay.
+Against the source at the sampling control's edge itself the codes lie 1.8 to 2.0 LSB rms away
+(3 LSB largest), which is that delay on a near-Nyquist tone.
+
+| run (sine bench, schematic cells with the extracted array) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| codes against the held source, rms and largest, LSB | 0.354, 1 | 0.530, 1 | 0.306, 1 |
+| model's nominal instance against the codes, rms, LSB | 0.354 | 0.530 | 0.306 |
+| top plates' delay behind the sampling control, ps | 345 | 387 | |
+
+The ss_cold figures come from the commit 0233db5 run's waveforms read by this bench, and tt
+and ff_hot from runs of this bench. At ss_cold both rows miss 0.5 LSB. No decision goes wrong
+(previous entry), and the excess over plain rounding is the converter's own last step: bit 0
+weighs 0.65 LSB, so even an ideal SAR with these weights leaves 0.34 LSB rms, and the record's
+second half mirrors its first, so 16 independent errors carry the figure. The held plates at
+ss_cold also sit 0.09% below the source (-0.45 LSB at the tone's peaks) and carry a charge
+offset of about +0.13 LSB that builds up while the comparator's tail discharges during the
+decisions. Three attempts were recorded. The bench as it was read 0.530 LSB. The step cap with
+`chgtol=5e-15` read 0.64 LSB, because it moved the sampling control by 38 ps. Giving the
+model's nominal instance the front end's sampling gain from its own front-end deck (0.99904
+at ss_cold, against 0.99907 fitted on the held plates) brought the model row from 0.612 to
+0.530 LSB, but the code row is unchanged by it. Both rows stay open at ss_cold. A decision of
+W0/2 on the d-DAC after bit 0 would cut the last step's share, but the 16-clock frame has no
+clock left for it.
