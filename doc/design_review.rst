@@ -254,7 +254,7 @@ signoff/pending.
        with its residue, and an ideal SAR on the held top plates gives every netlist-weighted
        code, so the switch, S_eq, the comparator's timing and the bit settling add nothing.
        The excess is the converter's own quantization (bit 0 weighs 0.65 LSB) on a 32-point
-       record with 16 independent samples. The codes lag the source by 0.35 to 0.39 ns,
+       record with 16 independent samples. The codes lag the source by 0.31 to 0.39 ns,
        the top plates' tracking delay, which the bench measures on the held plates. The model
        takes the front end's sampling gain (0.9990 at ss_cold) from its own front-end deck.
        Nothing in the circuit was changed (Design failures, "Sine codes at ss_cold further from

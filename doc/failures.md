@@ -483,7 +483,7 @@ and was not taken. The co-simulated controller is compiled at -O2 in place of -O
 ## Sine codes against the held source at ss_cold
 The sine bench compares each calibrated code with the ideal code of the source where the top
 plates held it, through the volts per weight of the run. The held plates lag the source by
-0.35 to 0.39 ns (the switch and the 100 ohm source charging the array), which the bench fits on
+0.31 to 0.39 ns (the switch and the 100 ohm source charging the array), which the bench fits on
 the held plate values with a gain and an offset, so that the codes take no part in the delay.
 Against the source at the sampling control's edge itself the codes lie 1.8 to 2.0 LSB rms away
 (3 LSB largest), which is that delay on a near-Nyquist tone.
@@ -492,7 +492,7 @@ Against the source at the sampling control's edge itself the codes lie 1.8 to 2.
 |---|---|---|---|
 | codes against the held source, rms and largest, LSB | 0.354, 1 | 0.530, 1 | 0.306, 1 |
 | model's nominal instance against the codes, rms, LSB | 0.354 | 0.530 | 0.306 |
-| top plates' delay behind the sampling control, ps | 345 | 387 | |
+| top plates' delay behind the sampling control, ps | 363 | 387 | 309 |
 
 The ss_cold figures come from the commit 0233db5 run's waveforms read by this bench, and tt
 and ff_hot from runs of this bench. At ss_cold both rows miss 0.5 LSB. No decision goes wrong
