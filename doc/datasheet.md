@@ -76,6 +76,13 @@ comparator threshold that calibration measured. Weights are held in sixteenths o
 | 0 to 10 of the next frame | the kept weights are summed and scaled while the next frame converts |
 | 11 of the next frame | done pulses for one clock, and raw and code change with it (23.5 clocks after the sampling switches open) |
 
+The top plates follow the input through the sampling switch and the 100 ohm source, so the
+held value is the input as it was 0.31 to 0.39 ns before the sampling control falls (309 ps at
+ff_hot, 363 ps at tt, 387 ps at ss_cold, sine bench on transistors). The held sine's gain is
+0.99993, 0.99942 and 0.99904 of the input at those corners (front-end deck of the model
+bench). A fixed delay is no error for a sampled signal, so the sine bench compares each code
+with the ideal code of the input at that instant.
+
 ## Calibration
 
 After reset the controller discards two sample frames, so that the sampling switches have
