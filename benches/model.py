@@ -858,7 +858,7 @@ def main():
     print(f"threshold_swing_mv = {(blocks.threshold_set - blocks.threshold_clear) * 1e3:.4f}")
     print(f"device_load_ff = {blocks.device * 1e15:.2f}")
     print(f"sine_error_uv = {blocks.sine_error * 1e6:.1f}")
-    print(f"bench CPU {child_cpu():.1f} s in its simulator runs", flush=True)
+    print(f"simulator and model CPU {child_cpu():.1f} s", flush=True)
 
 
 if __name__ == "__main__":
