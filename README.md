@@ -36,14 +36,14 @@ Model figures come from the real-number model with the controller under Verilato
 block figures the model bench simulates at its own corner. The list of what is not met or not
 built is `signoff/pending`.
 
-CI on a clean clone of commit 44cebd0 (`bash .ci/run` with an empty HOME, 8 cores, nothing
-else running) took 70.7 minutes and 365 CPU minutes, and both configurations ended SIGNOFF
-PASS. The sign-off run of signoff/ovecal.toml took most of it: its spec rows 2790 s and its
-three planted faults 1308 s, the longest of which reruns the model bench at three corners. The
-landed CI of the previous commit 0ff8d31 took 3590 s. Both are above the 30 minutes aimed at,
-which is listed in signoff/pending. The whole-circuit transient runs at about 0.6 us of
-simulated time per CPU minute on the KLU solver (sine bench in that CI run, 0.61 to 0.63 in the
-runs of commit 4ad70ae's circuit).
+CI on a clean clone of commit 424a27a (`bash .ci/run` with an empty HOME, 8 cores of an AMD
+EPYC virtual machine, nothing else running) took 76.7 minutes and 411 CPU minutes (24,512 s
+user and 135 s system), against the 60 minutes and the 40% of commit 0233db5's CPU aimed at,
+and both are listed in signoff/pending. Its sign-off of signoff/ovecal.toml ended SIGNOFF FAIL
+only because the pending row of sine_model_agreement had nothing failing under it (the row
+read 0.500 LSB at ss_cold); that row was dropped in the next commit. A clean-clone CI of that
+commit was started but had not finished when this was written, and no run on 2 cores was
+made. At 411 CPU minutes a 2-core machine needs at least 205 minutes, beyond CI's limit.
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
@@ -71,6 +71,56 @@ The six listed misses of the logic bench come from three cases whose stored top 
 just over 1 LSB from its true value under 0.5 mV of comparator noise, so that 10 to 104 of
 their 2048 ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The
 datasheet has the block figures at the four crossings of the supply and temperature ranges.
+
+## CI cost
+
+The table gives the CPU minutes of each bench, summed over its corners and mismatch draws,
+in the sign-off of signoff/ovecal.toml. Before is the CI of commit 0233db5 on this machine,
+where each run's wall time stands for its CPU (one thread each; the sign-off's total was 466
+CPU minutes of user time against 496 minutes of summed wall time, with other jobs beside it).
+After is the CI of commit 424a27a, from each Python bench's own CPU line (its simulator and
+model runs included) and from wall time for the plain decks. `python3 doc/ci_cost.py OLD NEW`
+writes it from two report folders.
+
+| part | bench | runs before | CPU min before | runs after | CPU min after |
+|---|---|---|---|---|---|
+| spec | bootsw | 3 | 3.8 | 3 | 3.4 |
+| spec | cal | 6 | 165.2 | 6 | 144.7 |
+| spec | cdac | 3 | 16.1 | 3 | 7.0 |
+| spec | cmpdac | 3 | 24.0 | 3 | 14.1 |
+| spec | comparator | 3 | 2.4 | 3 | 2.3 |
+| spec | dc_codes | 3 | 73.6 | 3 | 56.2 |
+| spec | ddac | 3 | 0.5 | 3 | 0.6 |
+| spec | flow | 1 | 24.4 | 1 | 20.3 |
+| spec | logic | 1 | 2.2 | 1 | 2.4 |
+| spec | model | 3 | 64.6 | 3 | 29.4 |
+| spec | ramp_start | 1 | 11.0 | 1 | 12.6 |
+| spec | sine | 3 | 58.4 | 3 | 88.2 |
+| spec | startup | 3 | 1.6 | 3 | 2.1 |
+| fault comparator_pair_small | comparator | 0 | 0.0 | 3 | 2.1 |
+| fault comparator_pair_small | model | 3 | 32.2 | 0 | 0.0 |
+| fault driver_pmos_weak | cmpdac | 3 | 14.2 | 3 | 9.2 |
+| fault fault_logic | logic | 1 | 1.6 | 1 | 1.8 |
+| all | | 43 | 496.0 | 43 | 396.4 |
+
+Run side by side on the idle machine, the two longest benches cost, in ngspice and model CPU:
+cal at tt 1313 s before and 1192 s after (91%, 15.77 against 14.29 us simulated), and the
+model bench at tt 732 s before and 479 s after (65%). The cmpdac deck took 265 s before and
+178 s after, and the cdac deck 228 s and 192 s. The whole-circuit transient ran at 0.66 us of
+simulated time per CPU minute on a machine with a load of about 3 (sine bench at tt, 16.7 CPU
+minutes for 10.97 us) and at 0.37 us per CPU minute under CI's load (29.5 CPU minutes with the
+model's three decks), so the same run costs half as much again when eight run at once.
+
+What was cut: the cmpdac, cdac and front-end decks take longer steps, the model and the
+co-simulated controller are compiled at -O2, dc_codes and the sine run only the three decks
+that a noiseless nominal model instance needs, the cal bench's supply searches take a probe in
+every conversion (50 conversions at tt and 42 at the other corners, against 58 and 48), and
+the small input-pair fault runs the comparator bench instead of three model benches. The sine
+bench gained the model's three decks (about 4.5 CPU minutes a corner). A 1 ns step cap on the
+whole-circuit benches moved 12 of the 32 sine codes at ss_cold and was not taken (Design
+failures, "Whole-circuit step cap moved the sine codes at ss_cold"). The whole-circuit runs
+are 80% of what remains: 13 start-up calibrations of about 4.2 us each, and every time point
+evaluates about 570 MOSFETs, of which the d-DAC's two switch trees hold 248.
 
 ## Set-up and use
 

@@ -508,3 +508,7 @@ at ss_cold, against 0.99907 fitted on the held plates) brought the model row fro
 0.530 LSB, but the code row is unchanged by it. Both rows stay open at ss_cold. A decision of
 W0/2 on the d-DAC after bit 0 would cut the last step's share, but the 16-clock frame has no
 clock left for it.
+
+The CI run of commit 424a27a read the model row at 0.500 LSB at ss_cold, with the front end's
+gain at 0.999053 from its deck, so that row is met there with no margin left, and its pending
+row was dropped. The code row read 0.530 LSB and stays open.
