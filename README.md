@@ -104,12 +104,14 @@ writes it from two report folders.
 | all | | 43 | 496.0 | 43 | 396.4 |
 
 Run side by side on the idle machine, the two longest benches cost, in ngspice and model CPU:
-cal at tt 1313 s before and 1192 s after (91%, 15.77 against 14.29 us simulated), and the
-model bench at tt 732 s before and 479 s after (65%). The cmpdac deck took 265 s before and
-178 s after, and the cdac deck 228 s and 192 s. The whole-circuit transient ran at 0.66 us of
-simulated time per CPU minute on a machine with a load of about 3 (sine bench at tt, 16.7 CPU
-minutes for 10.97 us) and at 0.37 us per CPU minute under CI's load (29.5 CPU minutes with the
-model's three decks), so the same run costs half as much again when eight run at once.
+cal at tt 1313 s with commit 0233db5 and 1192 s with commit 2822e24 (91%, 15.77 against 14.29
+us simulated), and the model bench at tt 732 s and 479 s (65%), all schematic cells with the
+extracted array. The cmpdac deck took 265 s before and 178 s after, and the cdac deck 228 s
+and 192 s (Design failures, "Longer steps in the block decks"). The whole-circuit transient
+ran at 0.66 us of simulated time per ngspice CPU minute with a machine load of about 3 (sine
+bench at tt on commit 2822e24, 16.7 CPU minutes for 10.97 us) and at 0.48 us per CPU minute
+under CI's load (the same bench in the CI of commit 424a27a, 22.6 CPU minutes, and 29.5 with
+the model's three decks), so the same run costs about a third more when eight run at once.
 
 What was cut: the cmpdac, cdac and front-end decks take longer steps, the model and the
 co-simulated controller are compiled at -O2, dc_codes and the sine run only the three decks

@@ -78,10 +78,11 @@ comparator threshold that calibration measured. Weights are held in sixteenths o
 
 The top plates follow the input through the sampling switch and the 100 ohm source, so the
 held value is the input as it was 0.31 to 0.39 ns before the sampling control falls (309 ps at
-ff_hot, 363 ps at tt, 387 ps at ss_cold, sine bench on transistors). The held sine's gain is
-0.99993, 0.99942 and 0.99904 of the input at those corners (front-end deck of the model
-bench). A fixed delay is no error for a sampled signal, so the sine bench compares each code
-with the ideal code of the input at that instant.
+ff_hot, 363 ps at tt, 387 ps at ss_cold), and the held sine's gain is 0.99993, 0.99942 and
+0.99905 of the input at those corners. Both come from the CI of commit 424a27a (sine bench and
+the front-end deck it runs, schematic cells with the extracted array). A fixed delay is no
+error for a sampled signal, so the sine bench compares each code with the ideal code of the
+input at that instant.
 
 ## Calibration
 

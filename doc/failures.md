@@ -494,8 +494,9 @@ Against the source at the sampling control's edge itself the codes lie 1.8 to 2.
 | model's nominal instance against the codes, rms, LSB | 0.354 | 0.530 | 0.306 |
 | top plates' delay behind the sampling control, ps | 363 | 387 | 309 |
 
-The ss_cold figures come from the commit 0233db5 run's waveforms read by this bench, and tt
-and ff_hot from runs of this bench. At ss_cold both rows miss 0.5 LSB. No decision goes wrong
+The ss_cold figures were first read by this bench from the waveforms of commit 0233db5's CI
+run, and tt and ff_hot from runs of the bench on commit 2822e24. The CI of commit 424a27a gave
+the same code figures at all three corners, and 0.500 LSB for the model row at ss_cold. At ss_cold both rows miss 0.5 LSB. No decision goes wrong
 (previous entry), and the excess over plain rounding is the converter's own last step: bit 0
 weighs 0.65 LSB, so even an ideal SAR with these weights leaves 0.34 LSB rms, and the record's
 second half mirrors its first, so 16 independent errors carry the figure. The held plates at
@@ -512,3 +513,19 @@ clock left for it.
 The CI run of commit 424a27a read the model row at 0.500 LSB at ss_cold, with the front end's
 gain at 0.999053 from its deck, so that row is met there with no margin left, and its pending
 row was dropped. The code row read 0.530 LSB and stays open.
+
+## Small input-pair fault moved to the comparator bench
+The planted fault that shrinks the comparator's input pair was caught on the model bench's INL
+row, which cost three model-bench runs (about 32 CPU minutes in the CI of commit 0233db5). A
+patched copy was run on the comparator bench at three corners (schematic cells): the decision
+time read 2.20 ns at tt, 4.07 ns at ss_cold and 1.63 ns at ff_hot against the 2.7 ns row, the
+noise 456, 411 and 507 uV against 500 uV. The fault now fails comparator_decision, which the
+slow pair misses at ss_cold, and the CI of commit 424a27a caught it there (faults 3 of 3, 2.1
+CPU minutes for the three comparator runs). Nothing catches it at tt.
+
+## Stale pending row failed a CI run
+The pending row of sine_model_agreement was written from a run that read 0.530 LSB at ss_cold
+before the model took the front end's gain. The CI of commit 424a27a read 0.500 LSB, so nothing
+failed under the row and signoff failed the run for it. The row was dropped. A pending row
+must follow the latest run of its bench.
+
