@@ -86,6 +86,18 @@ echo "out_mirror settles in $&mirror_up_ns ns up and $&mirror_down_ns ns down"
 let settle_ns = max(max(out_down_ns, out_up_ns), max(mirror_up_ns, mirror_down_ns))
 echo "settle_ns = $&settle_ns"
 
+* error of the same steps 5 ns after the code edge, the DAC's share of the loop budget, in d-DAC steps
+meas tran out_down_late find v(out) at=1375.05n
+meas tran out_up_late find v(out) at=1425.05n
+meas tran mirror_up_late find v(out_mirror) at=1375.05n
+meas tran mirror_down_late find v(out_mirror) at=1425.05n
+let out_code_step = abs(out_down_end - out_down_start) / 8
+let mirror_code_step = abs(mirror_up_end - mirror_up_start) / 8
+let out_late = max(abs(out_down_late - out_down_end), abs(out_up_late - out_up_end)) / out_code_step
+let mirror_late = max(abs(mirror_up_late - mirror_up_end), abs(mirror_down_late - mirror_down_end)) / mirror_code_step
+let settle_error_steps = max(out_late, mirror_late)
+echo "settle_error_steps = $&settle_error_steps"
+
 * both outputs with en low, from 50 ns after it falls
 let out_magnitude = abs(v(out))
 let mirror_magnitude = abs(v(out_mirror))
@@ -94,26 +106,47 @@ meas tran off_mirror max mirror_magnitude from=1520n to=1570n
 let off_level_mv = 1000 * max(off_out, off_mirror)
 echo "off_level_mv = $&off_level_mv"
 
-* string power from vref over the code walk
+* power from vref over the code walk, and the reference current that the search codes draw
 let ref_power = -i(vref_src) * v(ref_src)
-meas tran string_power_w avg ref_power from=50n to=1330n
-let power_uw = 1e6 * string_power_w
+meas tran ladder_power_w avg ref_power from=50n to=1330n
+let power_uw = 1e6 * ladder_power_w
 echo "power_uw = $&power_uw"
+meas tran ref_8 find i(vref_src) at=409n
+meas tran ref_16 find i(vref_src) at=729n
+meas tran ref_24 find i(vref_src) at=1049n
+let ref_current_8_ua = -1e6 * ref_8
+let ref_current_16_ua = -1e6 * ref_16
+let ref_current_24_ua = -1e6 * ref_24
+echo "reference current at codes 8, 16 and 24: $&ref_current_8_ua, $&ref_current_16_ua, $&ref_current_24_ua uA"
 
-* every tap on both outputs against the reference pin, read 1 ns before each code change
+* every code on both outputs, read 1 ns before each change, against the line through codes 0 and 31
 linearize v(out) v(out_mirror) v(ref)
-let tap_error_lsb = 0
+let out_zero = v(out)[89]
+let out_step = (v(out)[1329] - out_zero) / 31
+let mirror_zero = v(out_mirror)[1329]
+let mirror_step = (v(out_mirror)[89] - mirror_zero) / 31
+let gain_error_percent = 100 * max(abs(31 * out_step / v(ref)[1329] - 1), abs(31 * mirror_step / v(ref)[89] - 1))
+echo "gain_error_percent = $&gain_error_percent"
+let inl_steps = 0
+let dnl_steps = 0
+let out_last = 0
+let mirror_last = 0
 let code = 0
 while code < 32
   let sample = 89 + 40 * code
-  let tap_step = v(ref)[sample] / 31
-  let out_error = (v(out)[sample] - code * tap_step) / tap_step
-  let mirror_error = (v(out_mirror)[sample] - (31 - code) * tap_step) / tap_step
-  echo "code $&code: out $&out_error, out_mirror $&mirror_error tap steps"
-  let tap_error_lsb = max(tap_error_lsb, max(abs(out_error), abs(mirror_error)))
+  let out_error = (v(out)[sample] - out_zero) / out_step - code
+  let mirror_error = (v(out_mirror)[sample] - mirror_zero) / mirror_step - (31 - code)
+  echo "code $&code: out $&out_error, out_mirror $&mirror_error steps"
+  let inl_steps = max(inl_steps, max(abs(out_error), abs(mirror_error)))
+  if code > 0
+    let dnl_steps = max(dnl_steps, max(abs(out_error - out_last), abs(mirror_error - mirror_last)))
+  end
+  let out_last = out_error
+  let mirror_last = mirror_error
   let code = code + 1
 end
-echo "tap_error_lsb = $&tap_error_lsb"
+echo "inl_steps = $&inl_steps"
+echo "dnl_steps = $&dnl_steps"
 .endc
 
 .end
