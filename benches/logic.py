@@ -13,6 +13,8 @@ CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
 SOURCES = [ROOT / "rtl" / "ovecal_ctrl.sv", ROOT / "tb" / "ovecal_ctrl_tb.sv"]
 COLUMNS = ("REPEATS", "OFFSET", "MISMATCH", "NOISE", "SEED", "STRETCH", "FAULT")
 OPTIONS = {"bit": "STRETCH_BIT", "live": "LIVE", "ramp": "RAMP", "hold": "HOLD"}
+PRODUCT_REPEATS = 16
+PERIOD_NS = 12.5
 LISTED = re.compile(r"(?m)^FAIL: (bit \d+ is not flagged and its weight is .* LSB off)$")
 CODES = re.compile(r"(?m)^codes beyond 1 LSB of the true weights' code: (\d+), worst \d+ LSB$")
 
@@ -49,6 +51,7 @@ def main():
     failures = 0
     unknowns = 0
     misses = []
+    startup = []
     began = time.process_time()
     for number, (text, parameters, listed) in enumerate(cases):
         binary = work / f"case{number}.vvp"
@@ -81,12 +84,26 @@ def main():
             print(f"  {line}")
         failures += failed
         unknowns += int(unknown.group(1))
+
+        # start-up time of the product's repeat count, from reset to the first code
+        if parameters["REPEATS"] == str(PRODUCT_REPEATS) and "HOLD" not in parameters:
+            first = re.search(r"(?m)^first code ([0-9.]+) clocks after reset$", result.stdout)
+            if not first:
+                print(f"case {number} ({text}) printed no start-up time", file=sys.stderr)
+                sys.exit(1)
+            startup.append(float(first.group(1)))
     for miss in misses:
         print(f"listed miss, {miss}")
+    if not startup:
+        print(f"no case at {PRODUCT_REPEATS} repeats gave a start-up time", file=sys.stderr)
+        sys.exit(1)
+    print(f"reset to first code at {PRODUCT_REPEATS} repeats: {max(startup):.1f} clocks, "
+          f"{max(startup) * PERIOD_NS / 1000:.2f} us at 80 MHz ({len(startup)} cases)")
     print(f"cpu seconds of the cases: {time.process_time() - began + sum(os.times()[2:4]):.1f}")
     print(f"listed_misses = {len(misses)}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"first_code_clocks = {max(startup):.1f}")
 
 
 if __name__ == "__main__":

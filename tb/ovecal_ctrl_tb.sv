@@ -464,13 +464,22 @@ module ovecal_ctrl_tb;
   endtask
 
   initial begin
+    realtime released;
     #1 rst_n = 1'b0;
     #(3 * PERIOD);
     start = !HOLD;
     @(negedge clk) rst_n = 1'b1;
+    released = $realtime;
 
     // calibration, with start high or low meanwhile
     wait (cal_busy === 1'b0);
+    $display("calibration ended %0.1f clocks after reset", ($realtime - released) / PERIOD);
+    if (!HOLD) fork
+      begin
+        @(posedge done);
+        $display("first code %0.1f clocks after reset", ($realtime - released) / PERIOD);
+      end
+    join_none
     close_frame();
     check_flags();
     check_weights();
