@@ -39,8 +39,10 @@ FRONT_END_CLOCKS = 5
 FRONT_END_SAMPLES = 16
 
 # Controller arithmetic in sixteenths of the d-DAC step
-UNIT_LSB = 248
-UNIT_MSB = 9020
+UNIT_LSB = 256
+UNIT_MSB = 9311
+# the offset step's threshold at the sample code less half a step, in sixteenths of a step
+SAMPLE_THRESHOLD = 16 * 16 - 8
 UNITS = (1, 2, 3, 6, 11, 20)
 FRACTION = 25
 KIND_OFFSET = 2
@@ -741,7 +743,7 @@ def calibrate(frames, nominal_lsb=False):
             if kind != KIND_OFFSET:
                 raise RecordError("calibration does not begin with the offset step")
             total = sum(sum(nominal(j) for j in range(6) if bits[j]) + 16 * search for *_, bits, search in block)
-            offset = nominal(5) + UNIT_LSB - ((total + REPEATS // 2) >> 4)
+            offset = nominal(5) + SAMPLE_THRESHOLD - ((total + REPEATS // 2) >> 4)
             continue
         if kind != KIND_MCT or target != step - 1:
             raise RecordError(f"calibration step {step} is kind {kind} of bit {target}")

@@ -146,15 +146,16 @@ module ovecal_model #(
   endtask
 
   // Bottom-plate voltages
-  // A set bit pulls the P bottom plate to vss and the N bottom plate to vref, and a higher
-  // d-DAC code moves the P dummy down and the N dummy up, so both lower top_p - top_n.
+  // A set bit pulls the P bottom plate to vss and the N bottom plate to vref. The d-DAC puts
+  // bit 4 of its code on the N dummy and tap 15 - (code mod 16) of a 16-tap string on the P
+  // dummy, so a higher code lowers top_p - top_n by a sixteenth of the reference on a dummy.
   function automatic real bottom(input int side, input int bit_index);
     return (b[bit_index] ^ (side == N)) ? 0.0 : vref;
   endfunction
 
   function automatic real dummy_bottom(input int side);
     if (!dd_en) return 0.0;
-    return (side == P) ? vref * (31.0 - real'(dd)) / 31.0 : vref * real'(dd) / 31.0;
+    return (side == P) ? vref * (15.5 - real'(dd[3:0])) / 16.0 : vref * real'(dd[4]);
   endfunction
 
   // Charge balance of the top and LSB-section nodes

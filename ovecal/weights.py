@@ -80,9 +80,10 @@ ARRAY_DRIVEN = tuple([f"botp{i}" for i in range(12)] + [f"botn{i}" for i in rang
 def array_weights(capacitors, ground=("vss",)):
     """Differential bit weights and d-DAC step of the two-sided array, in volts per volt.
 
-    A set bit moves its P bottom plate down and its N bottom plate up, and one d-DAC
-    code moves the two dummy bottom plates 1/31 of the reference in opposite directions.
-    Nodes other than the floating and driven ones (vss, substrate) are AC ground.
+    A set bit moves its P bottom plate down and its N bottom plate up. Over the d-DAC's
+    31 codes the P dummy falls by 15/16 of the reference and the N dummy rises by all of
+    it, so the step is a 31st of that move; with matched halves it is 1/16 of one dummy's
+    swing. Nodes other than the floating and driven ones (vss, substrate) are AC ground.
     """
     gains = node_gains(capacitors, ARRAY_FLOATING, ARRAY_DRIVEN)
 
@@ -90,7 +91,7 @@ def array_weights(capacitors, ground=("vss",)):
         return gains["top_p"][node] - gains["top_n"][node]
 
     bits = np.array([differential(f"botp{i}") - differential(f"botn{i}") for i in range(12)])
-    step = (differential("dummy_p") - differential("dummy_n")) / 31.0
+    step = (15.0 / 16.0 * differential("dummy_p") - differential("dummy_n")) / 31.0
     return bits, step
 
 

@@ -31,10 +31,10 @@ module ovecal_ctrl #(
   localparam logic [4:0] MCT_CODE = 5'd16;
   localparam logic [4:0] TRIAL_CODE = 5'd8;
 
-  // Weights and the offset are held in sixteenths of the d-DAC step. An MSB-section unit weighs
-  // 36.37 W0 on the extracted array at tt (the bridge with its wiring).
-  localparam logic [W-1:0] UNIT_LSB = 24'd248;
-  localparam logic [W-1:0] UNIT_MSB = 24'd9020;
+  // Weights and the offset are held in sixteenths of the d-DAC step, which is W0/16. An
+  // MSB-section unit weighs 36.37 W0 on the extracted array at tt (the bridge with its wiring).
+  localparam logic [W-1:0] UNIT_LSB = 24'd256;
+  localparam logic [W-1:0] UNIT_MSB = 24'd9311;
 
   typedef enum logic [2:0] {
     KIND_IDLE, KIND_DISCARD, KIND_OFFSET, KIND_MCT, KIND_CONVERT

@@ -12,7 +12,8 @@ xswn vinn top_n sample sample_b avdd vss ovecal_bootsw
 xdac top_p top_n dummy_p dummy_n bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 vref avdd vss ovecal_cdac
 
-* d-DAC: code k on the N dummy, so a higher code lowers top_p - top_n like a set bit
+* d-DAC: bit 4 of the code on the N dummy and a string tap on the P dummy, so a higher code
+* lowers top_p - top_n like a set bit
 xddac dummy_n dummy_p dd0 dd1 dd2 dd3 dd4 dd_en_a vref avdd vss ovecal_ddac
 
 * comparator

@@ -62,7 +62,7 @@ def run_one(binary, folder, monkeypatch, offset):
     assert result.returncode == 0, result.stdout + result.stderr
     figures, outside = model.evaluate(records, 0)
     frames, stored = model.read_calibration(records / "instance000_cal.txt")
-    step = 2 * volts[0] / 31
+    step = volts[0] / 16
     return figures, outside, stored["offset"] * step / 16
 
 

@@ -103,7 +103,7 @@ def test_array_weights_symmetric():
     half = node_weights(split_array(), ["top", "lsb"], [f"bot{i}" for i in range(12)] + ["dummy"])
     print(bits / bits[0], step)
     assert bits == pytest.approx([2 * half[f"bot{i}"] for i in range(12)])
-    assert step == pytest.approx(2 * half["dummy"] / 31)
+    assert step == pytest.approx(half["dummy"] / 16)
 
 
 def test_array_weights_coupling_and_order():
