@@ -12,7 +12,7 @@ from wholechip import COMMON_MODE, PERIOD, FRAME
 from ovecal import netlist, weights
 
 UNITS = (1, 2, 3, 6, 11, 20)
-STEPS_PER_W0 = 16
+STEPS_PER_W0 = 253 / 16
 CHECKED_BITS = (4, 5, 10, 11)
 RIPPLE_PEAK = 0.03
 RIPPLE_FREQUENCY = 13e6

@@ -39,10 +39,12 @@ FRONT_END_CLOCKS = 5
 FRONT_END_SAMPLES = 16
 
 # Controller arithmetic in sixteenths of the d-DAC step
-UNIT_LSB = 256
-UNIT_MSB = 9311
+UNIT_LSB = 253
+UNIT_MSB = 9193
 # the offset step's threshold at the sample code less half a step, in sixteenths of a step
 SAMPLE_THRESHOLD = 16 * 16 - 8
+# W0 less 8.5 steps, the offset that bit 1's sample code leaves out
+BIT1_SHIFT = UNIT_LSB - 136
 UNITS = (1, 2, 3, 6, 11, 20)
 FRACTION = 25
 KIND_OFFSET = 2
@@ -282,7 +284,7 @@ def sample_code(bit, offset):
     if bit == 0:
         return min((magnitude + 8) >> 4, 31)
     if bit == 1:
-        return 0 if magnitude < 112 else min((magnitude - 112) >> 4, 31)
+        return 0 if magnitude < BIT1_SHIFT else min((magnitude - BIT1_SHIFT) >> 4, 31)
     return 16
 
 

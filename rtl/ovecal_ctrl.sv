@@ -31,10 +31,13 @@ module ovecal_ctrl #(
   localparam logic [4:0] MCT_CODE = 5'd16;
   localparam logic [4:0] TRIAL_CODE = 5'd8;
 
-  // Weights and the offset are held in sixteenths of the d-DAC step, which is W0/16. An
-  // MSB-section unit weighs 36.37 W0 on the extracted array at tt (the bridge with its wiring).
-  localparam logic [W-1:0] UNIT_LSB = 24'd256;
-  localparam logic [W-1:0] UNIT_MSB = 24'd9311;
+  // Weights and the offset are held in sixteenths of the d-DAC step. On the extracted array at tt
+  // W0 is 15.80 steps (16 less the dummies' extra coupling and the d-DAC header's drop), and an
+  // MSB-section unit weighs 36.37 W0 (the bridge with its wiring).
+  localparam logic [W-1:0] UNIT_LSB = 24'd253;
+  localparam logic [W-1:0] UNIT_MSB = 24'd9193;
+  // bit 1's sample code takes W0 less 8.5 steps off the offset, which puts its z0 trial at threshold
+  localparam logic [W+4:0] BIT1_SHIFT = 29'(UNIT_LSB) - 29'd136;
 
   typedef enum logic [2:0] {
     KIND_IDLE, KIND_DISCARD, KIND_OFFSET, KIND_MCT, KIND_CONVERT
@@ -188,7 +191,7 @@ module ovecal_ctrl #(
   // Sample codes of bits 0 and 1 from the measured offset
   // Bits 0 and 1 have no redundancy below them, so their sample code takes up the offset, and the
   // mirror turns a negative offset positive. Bit 1's code puts its z0 trial at threshold, because a
-  // wrong z0 from 7.5 steps away would end the search at code 31. Its residue is then near 8 or 23.5.
+  // wrong z0 from about 8 steps away would end the search at code 31. Its residue is then near 8 or 23.5.
   logic [W+4:0] offset_magnitude;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -201,7 +204,7 @@ module ovecal_ctrl #(
       offset_magnitude <= offset[W+4] ? 29'(-offset) : 29'(offset);
       if (cal_state == CAL_GAP) begin
         low_code[0] <= code_limit(offset_magnitude + 29'd8);
-        low_code[1] <= (offset_magnitude < 29'd112) ? 5'd0 : code_limit(offset_magnitude - 29'd112);
+        low_code[1] <= (offset_magnitude < BIT1_SHIFT) ? 5'd0 : code_limit(offset_magnitude - BIT1_SHIFT);
         low_mirror <= offset[W+4];
       end
     end

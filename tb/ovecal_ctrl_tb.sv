@@ -66,8 +66,8 @@ module ovecal_ctrl_tb;
     real lsb_unit, msb_unit, gauss;
     for (int i = 0; i < 12; i++) begin
       gauss = $dist_normal(seed, 0, 1000) / 1000.0;
-      lsb_unit = 16.0;
-      msb_unit = 9311.0 / 16.0 * 1.02;
+      lsb_unit = 253.0 / 16.0;
+      msb_unit = 9193.0 / 16.0 * 1.02;
       weight[i] = units[i % 6] * (i < 6 ? lsb_unit : msb_unit) * (1.0 + MISMATCH * gauss);
     end
     weight[STRETCH_BIT] *= 1.0 + STRETCH;
@@ -414,7 +414,7 @@ module ovecal_ctrl_tb;
     for (int i = 0; i < 12; i++) begin
       $display("  bit %0d: true weight %0.2f, stored %0.2f, %0d of %0d searches at code 0 or 31", i, weight[i], stored[i],
                saturated_count[i], searches[i]);
-      nominal_weight = units[i % 6] * (i < 6 ? 16.0 : 9311.0 / 16.0);
+      nominal_weight = units[i % 6] * (i < 6 ? 253.0 / 16.0 : 9193.0 / 16.0);
       if (cal_nominal[i] || !FAULT) checks++;
       if (cal_nominal[i]) begin
         if (stored[i] != nominal_weight)

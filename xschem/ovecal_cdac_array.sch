@@ -7,7 +7,7 @@ E {}
 T {ovecal_cdac_array: capacitor array of both DAC sides} 0 -560 0 0 0.6 0.6 {}
 T {Units are 4 x 4 um cap_mim_m3_1 (34 fF, 0.11% matching) with the top plate (c0) on top or lsb.
 Unit counts 1 2 3 6 11 20 in each section give radix about 1.85 with the 1.25-unit bridge.
-The two-unit dummy on lsb takes the d-DAC, which makes its step 2/31 of W0 differentially.
+The two-unit dummy on lsb takes the d-DAC, whose step is W0/16 differentially.
 Edge dummies ring the array with both plates on vss.} 0 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=top_p}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=top_n}

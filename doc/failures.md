@@ -529,3 +529,41 @@ before the model took the front end's gain. The CI of commit 424a27a read 0.500 
 failed under the row and signoff failed the run for it. The row was dropped. A pending row
 must follow the latest run of its bench.
 
+
+## d-DAC current from vref followed the code
+The string d-DAC with its two 32:1 transmission-gate trees held 263 of the core's MOSFETs and
+about half the CPU of every whole-circuit time point, though it is idle in every conversion. Its
+first replacement was a binary-weighted res_high_po DAC a side, with leg inverters scaled to
+their legs and a shared header (35 MOSFETs, commit 019f77c). It met its block rows: INL 0.06 to
+0.12 step and settling 0.09 step 5 ns after an 8-code step at ss_cold (ddac bench, schematic,
+three corners). Its design review then showed that such a DAC draws vref·G·x(1-x) a side, 54 uA
+at code 16, 42 uA at code 8 and none at codes 0 and 31 (ddac bench at tt), so vref moved by up to
+0.54 mV through the bench's 10 ohm source. On the analog core with the bits held this moved the
+top plates by up to 6.9 d-DAC steps between code 31 and code 16, and the MCTs of bits 0 and 1,
+which sample at the offset's code or at code 0, would have read 0.2 to 0.45 W0 low (the
+review's decks and an emulation of the controller's arithmetic; no whole-circuit run was made).
+A faster ladder cannot help, because its current rises as its output resistance falls.
+
+The d-DAC now puts bit 4 of the code on the N dummy through a NOR on the header's output, and
+feeds the P dummy from a 16-tap string through a four-level tree that selects tap 15 - (code mod
+16), with half-unit segments at both ends of the string. The difference of the two dummies is
+(k - 15.5)/16 of the reference, the string always carries the same current, and the tree carries
+none. The ddac bench reads 62.55 to 62.59 uA from vref at every code and moves vref by 1e-5 of a
+step at tt (55 MOSFETs). The step is W0/16 where the string's was W0/15.5, so the controller's
+nominal weights became 256 and 9311 sixteenths of a step per unit (248 and 9020 before), with
+the model, the cal bench and the logic testbench. The midpoint 15.5 and the search codes stay.
+
+## d-DAC tree slow at the top taps at ss_cold
+With 2 um LVT PMOS in the transmission gates that pass taps 13 to 15 (0.84 to 0.97 V), the
+difference of the d-DAC outputs lay 0.74 step from its final value 5 ns after the step from
+code 31 to code 0, and 0.71 step after 15 to 16, at ss_cold (ddac bench, schematic). The NMOS
+of those gates is nearly off near the top of the string at 1.7 V, and four 2 um PMOS in series
+carried the whole swing. The gates' PMOS are now 8 um, and the worst step reads 0.13 step at
+ss_cold and at most 0.086 at the four crossings.
+
+## Logic bench's listed misses with the new step
+With the step at W0/16 the noisy logic cases take other random paths through their searches.
+The listed misses went from six to five: case 8 stores bit 11 1.51 LSB high with 257 codes 2 LSB
+from the true-weight code (104 before), case 10 1.16 LSB low with 58 codes (10 before), and
+case 11 no longer stores bit 11 beyond 1 LSB but has 5 codes 2 LSB off (21 before). Every other
+check of the 19 cases passes (logic bench on commit 6a402ee).
