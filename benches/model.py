@@ -37,6 +37,8 @@ OFFSET_SHIFT = 0.01
 SUPPLY_STEP = 0.05
 FRONT_END_CLOCKS = 5
 FRONT_END_SAMPLES = 16
+# levels that one model run takes (MAX_LEVELS of the model)
+MAX_LEVELS = 64
 
 # Controller arithmetic in sixteenths of the d-DAC step
 UNIT_LSB = 248
@@ -583,12 +585,43 @@ def nominal_parameters(path, groups, blocks, corner, full_scale, levels, repeats
     return len(repeated)
 
 
-def nominal_codes(run_folder, corner, levels, repeats=1, sampling_gain=False):
-    """Codes of the model's nominal instance at this corner, the last of each level's conversions.
+@dataclasses.dataclass
+class Nominal:
+    """The model's noiseless nominal instance at a corner, ready to convert levels."""
+    run_folder: pathlib.Path
+    corner: wholechip.Corner
+    groups: dict
+    blocks: Blocks
+    volts: numpy.ndarray
+    sampling_gain: float = 1.0
+
+    @property
+    def full_scale(self):
+        return self.volts.sum() - 32 * self.volts[0]
+
+    def convert(self, levels, repeats=1, name="nominal", quiet=False):
+        """Codes and raw decisions of the last of each level's conversions."""
+        check_binary(SINGLE_BINARY)
+        parameters = self.run_folder / f"{name}_parameters.txt"
+        count = nominal_parameters(parameters, self.groups, self.blocks, self.corner, self.full_scale, levels, repeats)
+        records_folder = self.run_folder / f"{name}_records"
+        with contextlib.nullcontext() if quiet else cpu_of(f"{name} instance"):
+            run_model(SINGLE_BINARY, parameters, records_folder, self.run_folder, 1, clock.time(), quiet)
+        codes = records.read_codes(records_folder / "instance000_codes.txt")
+        raw = records.read_raw(records_folder / "instance000_raw.txt")
+        if len(codes) != count or len(raw) != count:
+            raise wholechip.BenchError(f"the {name} instance gave {len(codes)} codes and {len(raw)} raw codes "
+                                       f"for {count} conversions")
+        return codes[repeats - 1::repeats], raw[repeats - 1::repeats]
+
+
+def nominal_instance(run_folder, corner, sampling_gain=False):
+    """The nominal instance with this corner's blocks, run here.
 
     The instance takes the comparator-on-DAC thresholds, the nominal comparator's supply
-    sensitivity and the top-plate device load from bit 11's step, run here at this corner,
-    and calibrates with one repeat, as the whole-circuit benches do.
+    sensitivity and the top-plate device load from bit 11's step, and calibrates with one
+    repeat, as the whole-circuit benches do. With sampling_gain, the front-end deck also
+    samples a sine, and its gain is kept for the caller to apply.
     """
     check_binary(SINGLE_BINARY)
     capacitors, groups = dac_groups(wholechip.setting("netlist"), corner.mim)
@@ -604,24 +637,24 @@ def nominal_codes(run_folder, corner, levels, repeats=1, sampling_gain=False):
     device = device_load(capacitors, corner.vref, bit11)
     print(f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
 
-    # scale a sine's samples by the gain that the front-end deck's held sine shows
+    # the gain that the front-end deck's held sine shows
+    gain = 1.0
     if sampling_gain:
         gain = fitted / (10 ** (LEVEL_DBFS / 20) * (guess.sum() - 32 * guess[0]) / 2)
         print(f"front end's sampling gain {gain:.6f}", flush=True)
-        levels = [gain * level for level in levels]
 
-    # convert the levels
     volts = nominal_volts(capacitors, corner.vref, device)
-    blocks = Blocks(0.0, 0.0, supply, clear, set_, device)
-    parameters = run_folder / "nominal_parameters.txt"
-    count = nominal_parameters(parameters, groups, blocks, corner, volts.sum() - 32 * volts[0], levels, repeats)
-    records_folder = run_folder / "nominal_records"
-    with cpu_of("nominal instance"):
-        run_model(SINGLE_BINARY, parameters, records_folder, run_folder, 1, clock.time())
-    codes = records.read_codes(records_folder / "instance000_codes.txt")
-    if len(codes) != count:
-        raise wholechip.BenchError(f"the nominal instance gave {len(codes)} codes for {count} conversions")
-    return codes[repeats - 1::repeats]
+    return Nominal(run_folder, corner, groups, Blocks(0.0, 0.0, supply, clear, set_, device), volts, gain)
+
+
+def nominal_codes(run_folder, corner, levels, repeats=1, sampling_gain=False):
+    """Codes of the nominal instance at this corner, the last of each level's conversions.
+
+    With sampling_gain, each level is scaled by the front-end deck's gain first.
+    """
+    instance = nominal_instance(run_folder, corner, sampling_gain)
+    codes, _ = instance.convert([instance.sampling_gain * level for level in levels], repeats)
+    return codes
 
 
 def write_parameters(path, groups, blocks, corner, vref, vdd, kelvin, full_scale, seed,
@@ -630,6 +663,8 @@ def write_parameters(path, groups, blocks, corner, vref, vdd, kelvin, full_scale
 
     Without mismatch draws every instance has the netlist's capacitors and no offset.
     """
+    if len(levels) > MAX_LEVELS:
+        raise wholechip.BenchError(f"{len(levels)} levels, the model takes at most {MAX_LEVELS}")
     coefficient = mim_sigma_coefficient() if mismatch_draws else 0.0
     offset_sigma = blocks.offset_sigma if mismatch_draws else 0.0
     area_cap = netlist.MIM_CORNERS[corner][0]
@@ -662,12 +697,13 @@ def check_binary(binary):
         raise wholechip.BenchError(f"{binary} is older than {', '.join(stale)}; run make model")
 
 
-def run_model(binary, parameters, records_folder, run_folder, instances, began):
+def run_model(binary, parameters, records_folder, run_folder, instances, began, quiet=False):
     """Run the model binary on a parameter file and check that every instance finished."""
     records_folder.mkdir(exist_ok=True)
     for old in records_folder.glob("instance*.txt"):
         old.unlink()
-    print(f"running {instances} instances under Verilator", flush=True)
+    if not quiet:
+        print(f"running {instances} instances under Verilator", flush=True)
     log = run_folder / f"{parameters.stem}.log"
     with open(log, "w") as stream:
         process = subprocess.Popen([str(binary), f"+parameters={parameters}", f"+records={records_folder}"],
@@ -685,7 +721,7 @@ def run_model(binary, parameters, records_folder, run_folder, instances, began):
         raise wholechip.BenchError(f"the model finished fewer than {instances} instances; see {log}")
 
 
-def read_calibration(path):
+def read_calibration(path, repeats=REPEATS):
     """Frames, stored weights, offset, scale and cal_fault of one instance's calibration record."""
     frames, stored = [], {}
     patterns = {
@@ -716,23 +752,28 @@ def read_calibration(path):
     missing = {"clocks", "offset", "cal_fault", "scale", "weights"} - set(stored)
     if missing or sorted(stored["weights"]) != list(range(12)):
         raise RecordError(f"{path} lacks {sorted(missing) or 'some weights'}")
-    if len(frames) != REPEATS * 13:
-        raise RecordError(f"{path} holds {len(frames)} calibration frames, {REPEATS * 13} expected")
+    if len(frames) != repeats * 13:
+        raise RecordError(f"{path} holds {len(frames)} calibration frames, {repeats * 13} expected")
     return frames, stored
 
 
-def calibrate(frames, nominal_lsb=False):
+def calibrate(frames, nominal_lsb=False, repeats=REPEATS):
     """The controller's offset, weights, cal_fault and scale from the recorded calibration frames.
 
     With nominal_lsb, bits 0 to 5 keep their nominal weights and the MSB section is measured with them.
-    The bits whose MCT was out of range are returned last.
+    The bits whose MCT was out of range are returned last. repeats is the build's REPEATS, a power of two.
     """
+    shift = repeats.bit_length() - 1
+    if repeats < 1 or repeats != 1 << shift:
+        raise ValueError(f"{repeats} repeats is not a power of two")
+    if len(frames) != 13 * repeats:
+        raise RecordError(f"{len(frames)} calibration frames, {13 * repeats} expected")
     weight = [nominal(bit) for bit in range(12)]
     offset = 0
     fault = False
     outside = []
     for step in range(13):
-        block = frames[step * REPEATS:(step + 1) * REPEATS]
+        block = frames[step * repeats:(step + 1) * repeats]
         kinds = {(kind, target, mirror) for kind, target, mirror, _, _ in block}
         if len(kinds) != 1:
             raise RecordError(f"calibration step {step} mixes frames {sorted(kinds)}")
@@ -741,13 +782,13 @@ def calibrate(frames, nominal_lsb=False):
             if kind != KIND_OFFSET:
                 raise RecordError("calibration does not begin with the offset step")
             total = sum(sum(nominal(j) for j in range(6) if bits[j]) + 16 * search for *_, bits, search in block)
-            offset = nominal(5) + UNIT_LSB - ((total + REPEATS // 2) >> 4)
+            offset = nominal(5) + UNIT_LSB - ((total + repeats // 2) >> shift)
             continue
         if kind != KIND_MCT or target != step - 1:
             raise RecordError(f"calibration step {step} is kind {kind} of bit {target}")
         total = sum(sum(weight[j] for j in range(target) if bits[j]) + 16 * search for *_, bits, search in block)
-        edge = sum(search in (0, 31) for *_, search in block) >= max(1, REPEATS // 4)
-        measured = ((total + REPEATS // 2) >> 4) + 8 - 16 * sample_code(target, offset) + (-offset if mirror else offset)
+        edge = sum(search in (0, 31) for *_, search in block) >= max(1, repeats // 4)
+        measured = ((total + repeats // 2) >> shift) + 8 - 16 * sample_code(target, offset) + (-offset if mirror else offset)
         if edge or measured <= 0:
             weight[target] = nominal(target)
             fault |= target >= 6

@@ -8,6 +8,7 @@ import numpy
 
 import model
 import sine_errors
+import stored_weights
 import wholechip
 from wholechip import COMMON_MODE, FRAME
 from ovecal import records, spectrum
@@ -15,24 +16,33 @@ from ovecal import records, spectrum
 SAMPLES = 32
 CYCLES = 15
 LEVEL_DBFS = -0.5
+# A DC offset keeps the record's halves from mirroring: with 15 cycles in 32 samples x[n+16] = -x[n].
+DC_OFFSET_LSB = 0.25
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
-PROBES = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
+FRAME_LINES = [f"b{i}_d" for i in range(12)] + [f"dd{i}_d" for i in range(5)] + ["cmp_b"]
+PROBES = (["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE + FRAME_LINES
+          + ["cal_busy", "cal_fault"] + wholechip.NOMINAL)
 
 
-def main():
-    bench = wholechip.setup()
-    run_folder, bit_weights, total = bench.run_folder, bench.bit_weights, bench.total
+def tone(bench):
+    """Amplitude, DC offset and frequency of the differential input, and the full-scale estimate they take."""
+    # amplitude from the netlist full scale; the fitted volts per weight refers it exactly
+    estimate = 0.975 * bench.corner.vref
+    amplitude = 10 ** (LEVEL_DBFS / 20) * bench.total * estimate / 2
+    dc_offset = DC_OFFSET_LSB * bench.total * estimate / 1023
+    return amplitude, dc_offset, CYCLES / SAMPLES / FRAME, estimate
+
+
+def simulate(bench):
+    """Run the deck and return its stop time and CPU minutes."""
+    amplitude, dc_offset, frequency, _ = tone(bench)
     vdd, vref = bench.corner.vdd, bench.corner.vref
-
-    # amplitude from the netlist full scale; the fitted volts per weight below refers it exactly
-    estimate = 0.975 * vref
-    amplitude = 10 ** (LEVEL_DBFS / 20) * total * estimate / 2
-    frequency = CYCLES / SAMPLES / FRAME
     stop = FIRST_CONVERSION + (SAMPLES + 2) * FRAME
     stimulus = wholechip.supplies(vdd, vref) + wholechip.inputs(
-        f"sin({COMMON_MODE} {amplitude / 2:.6f} {frequency:.6e})",
-        f"sin({COMMON_MODE} {-amplitude / 2:.6f} {frequency:.6e})") + wholechip.instance()
-    saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
+        f"sin({COMMON_MODE + dc_offset / 2:.7f} {amplitude / 2:.6f} {frequency:.6e})",
+        f"sin({COMMON_MODE - dc_offset / 2:.7f} {-amplitude / 2:.6f} {frequency:.6e})") + wholechip.instance()
+    saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") + tuple(FRAME_LINES) else f"v({name})"
+                     for name in PROBES)
     control = f"""
 .control
 set num_threads=1
@@ -42,13 +52,20 @@ wrdata sine.txt {saves}
 wrdata sine_supply.txt i(vavdd) i(vvref)
 .endc
 """
-    wholechip.run("sine", wholechip.deck("* ovecal sine", stimulus, control, run_folder), run_folder)
+    wholechip.run("sine", wholechip.deck("* ovecal sine", stimulus, control, bench.run_folder), bench.run_folder)
     minutes = wholechip.spent["sine"]
     print(f"simulated {stop * 1e6:.2f} us in {minutes:.1f} CPU minutes ({stop * 1e6 / minutes:.2f} us per CPU minute)",
           flush=True)
+    return stop, minutes
 
-    names = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
-    time, values = wholechip.read_columns(run_folder / "sine.txt", names)
+
+def analyse(bench, stop, minutes):
+    """Read the run's waveforms and print its figures."""
+    run_folder, bit_weights, total = bench.run_folder, bench.bit_weights, bench.total
+    vdd, vref = bench.corner.vdd, bench.corner.vref
+    amplitude, dc_offset, frequency, estimate = tone(bench)
+
+    time, values = wholechip.read_columns(run_folder / "sine.txt", PROBES)
     found = wholechip.conversions(time, values, vdd, first_after=FIRST_CONVERSION - FRAME / 2)
     if len(found) < SAMPLES:
         raise wholechip.BenchError(f"only {len(found)} conversions finished, {SAMPLES} expected")
@@ -75,7 +92,7 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
 
     # codes against the ideal codes of the source where the top plates held it
     def source(instant):
-        return amplitude * math.sin(2 * math.pi * frequency * instant)
+        return dc_offset + amplitude * math.sin(2 * math.pi * frequency * instant)
 
     held = [wholechip.volts_per_weight(time, values, conversion, bit_weights, vref)[1] for conversion in found]
     delay = sine_errors.aperture_delay(found, held, source)
@@ -85,16 +102,58 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
     print(at_edge.line("source at the sampling control's edge (diagnostic)"), flush=True)
     print(errors.line(f"source {-delay * 1e12:.0f} ps earlier"), flush=True)
 
+    # codes against the unrounded ideal values, with one volts per weight over every conversion
+    ours = [conversion["code"] for conversion in found]
+    levels = numpy.array([source(conversion["instant"] + delay) for conversion in found])
+    shared, held_all = wholechip.held_values(time, values, found, bit_weights)
+    lsb = shared * total / 1023
+    unrounded = sine_errors.unrounded_errors(ours, levels, shared, total)
+    print(f"volts per weight over every conversion {shared:.6g} (first conversion {scale:.6g})", flush=True)
+    print(unrounded.line("held source"), flush=True)
+
+    # the weights that this run's calibration stored, read back from its frames
+    stored = stored_weights.stored_calibration(time, values, vdd, found)
+    print(f"stored offset {stored.offset}, weights {stored.weight}, scale {stored.scale} "
+          f"(the {SAMPLES} controller codes follow from them)", flush=True)
+
     # the model's noiseless nominal instance on the same instants, with the front end's gain from its own deck
-    levels = [source(conversion["instant"] + delay) for conversion in found]
-    modelled = numpy.array(model.nominal_codes(run_folder, bench.corner, levels, sampling_gain=True), dtype=float)
-    ours = numpy.array([c["code"] for c in found], dtype=float)
-    model_rms = float(numpy.sqrt(numpy.mean((modelled - ours) ** 2)))
+    instance = model.nominal_instance(run_folder, bench.corner, sampling_gain=True)
+    modelled, _ = instance.convert([instance.sampling_gain * level for level in levels])
+    modelled = numpy.array(modelled, dtype=float)
+    model_rms = float(numpy.sqrt(numpy.mean((modelled - numpy.array(ours)) ** 2)))
     print(f"model codes: {modelled.astype(int).tolist()}", flush=True)
+    print(f"ideal codes: {errors.ideal.tolist()}", flush=True)
     print(f"model against the controller on transistors: {model_rms:.3f} LSB rms, "
           f"{int(numpy.abs(modelled - ours).max())} LSB largest", flush=True)
 
-    print(f"controller codes: {[c['code'] for c in found]}")
+    # the same instance on the held input that this run's front end gave, both raw records weighted alike
+    # The held input is taken in this run's weights and given to the model at the model's own volts per weight.
+    gain, offset = sine_errors.line_fit(levels, held_all)
+    model_scale = instance.full_scale / total
+    print(f"front end on this run: gain {gain:.6f}, offset {offset / lsb:+.3f} LSB, "
+          f"{numpy.std(held_all - gain * levels - offset) / lsb:.3f} LSB rms beyond them; "
+          f"volts per weight {shared:.6g} on transistors, {model_scale:.6g} in the model", flush=True)
+    transistor_raw = [conversion["raw"] for conversion in found]
+
+    def against_model(held_volts, name):
+        _, model_raw = instance.convert([volts / shared * model_scale for volts in held_volts], name=name)
+        return model_raw, sine_errors.weighted_difference(model_raw, transistor_raw, stored)
+
+    model_raw, weighted = against_model(gain * levels + offset, "held")
+    print(weighted.line("model against transistors before rounding"), flush=True)
+    for n in numpy.flatnonzero(weighted.differences):
+        print(f"  conversion {n}: model {''.join(map(str, reversed(model_raw[n])))}, "
+              f"transistors {''.join(map(str, reversed(transistor_raw[n])))}, {weighted.differences[n]:+.3f} LSB",
+              flush=True)
+
+    # diagnostics: the model on each held value as the plates read it, and on the line of the transistors' own values
+    _, on_plates = against_model(held_all, "plates")
+    print(on_plates.line("model on each conversion's held plates (diagnostic)"), flush=True)
+    chain_gain, chain_offset = sine_errors.line_fit(levels, stored.values(transistor_raw) - 511.5)
+    _, on_chain = against_model((chain_gain * levels + chain_offset) * lsb, "chain")
+    print(on_chain.line("model on the line of the transistors' weighted values (diagnostic)"), flush=True)
+
+    print(f"controller codes: {ours}")
     print(f"netlist-weighted codes: {codes}")
     print(f"netlist_sndr_db = {netlist_sndr:.2f}")
     print(f"sim_rate_us_per_minute = {stop * 1e6 / minutes:.3f}")
@@ -104,6 +163,18 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
     print(f"code_error_rms_lsb = {errors.rms:.3f}")
     print(f"code_error_max_lsb = {errors.largest}")
     print(f"model_rms_lsb = {model_rms:.3f}")
+    print(f"code_error_unrounded_rms_lsb = {unrounded.rms:.3f}")
+    print(f"code_gain = {unrounded.gain:.6f}")
+    print(f"code_offset_lsb = {unrounded.offset:.3f}")
+    print(f"front_end_gain = {gain:.6f}")
+    print(f"front_end_offset_lsb = {offset / lsb:.3f}")
+    print(f"model_unrounded_rms_lsb = {weighted.rms:.3f}")
+
+
+def main():
+    bench = wholechip.setup()
+    stop, minutes = simulate(bench)
+    analyse(bench, stop, minutes)
 
 
 if __name__ == "__main__":

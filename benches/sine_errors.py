@@ -88,3 +88,106 @@ def aperture_delay(found, sampled, source, span=2e-9):
     if abs(best) >= span:
         raise ValueError(f"the held values fit no delay within {span * 1e9:.1f} ns of the sampling instant")
     return float(best)
+
+
+def line_fit(x, y):
+    """Gain and offset of the least-squares line of y on x."""
+    rows = numpy.column_stack([x, numpy.ones_like(x)])
+    (gain, offset), *_ = numpy.linalg.lstsq(rows, y, rcond=None)
+    return float(gain), float(offset)
+
+
+@dataclasses.dataclass
+class Unrounded:
+    residuals: numpy.ndarray
+    ideal: numpy.ndarray
+    gain: float
+    offset: float
+
+    @property
+    def rms(self):
+        return float(numpy.sqrt(numpy.mean(self.residuals ** 2)))
+
+    @property
+    def largest(self):
+        return float(numpy.max(numpy.abs(self.residuals)))
+
+    def line(self, label):
+        return (f"{label}: codes against the unrounded ideal {self.rms:.3f} LSB rms, {self.largest:.3f} LSB largest, "
+                f"gain {self.gain:.6f}, offset {self.offset:+.3f} LSB")
+
+
+def unrounded_errors(codes, levels, volts_per_weight, total):
+    """Each code against the unrounded ideal value of its input, with a gain and an offset fitted out.
+
+    The ideal value is 511.5 plus the input over the volts per weight, scaled to 1023 codes.
+    The gain and the offset (in LSB about mid-scale) are those of the codes against it.
+    """
+    if not volts_per_weight > 0 or not total > 0:
+        raise ValueError(f"volts per weight {volts_per_weight} and total {total} must be positive")
+    if len(codes) != len(levels) or len(codes) < 3:
+        raise ValueError(f"{len(codes)} codes for {len(levels)} inputs; three or more of each are needed")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, numpy.integer)) or not 0 <= code <= 1023:
+            raise ValueError(f"code {code!r} is not a 10-bit code")
+    inputs = numpy.asarray(levels, dtype=float)
+    if not numpy.all(numpy.isfinite(inputs)):
+        raise ValueError("an input is not a number")
+    ideal = 511.5 + 1023.0 * inputs / (volts_per_weight * total)
+    measured = numpy.array(codes, dtype=float)
+    gain, offset = line_fit(ideal - 511.5, measured - 511.5)
+    residuals = measured - 511.5 - (gain * (ideal - 511.5) + offset)
+    return Unrounded(residuals, ideal, gain, offset)
+
+
+@dataclasses.dataclass
+class Calibration:
+    """What the controller stored: offset and weights in sixteenths of the d-DAC step, and the scale factor."""
+    offset: int
+    weight: list
+    scale: int
+    fraction: int = 25
+
+    def values(self, raw):
+        """Raw decision vectors (index = bit) weighted as the controller weighs them, before rounding, in LSB.
+
+        The controller's code is this value rounded half up and clamped to 0 to 1023.
+        """
+        decisions = numpy.asarray(raw)
+        if decisions.ndim != 2 or decisions.shape[1] != 12 or decisions.shape[0] == 0:
+            raise ValueError(f"raw decisions of shape {decisions.shape}, not rows of 12")
+        if not numpy.all((decisions == 0) | (decisions == 1)):
+            raise ValueError("a raw decision is neither 0 nor 1")
+        if len(self.weight) != 12 or not self.scale > 0:
+            raise ValueError(f"{len(self.weight)} weights and scale {self.scale}")
+        base = self.offset + (self.weight[0] >> 1) - (self.weight[11] + self.weight[7] + self.weight[2])
+        totals = base + decisions.astype(numpy.int64) @ numpy.array(self.weight, dtype=numpy.int64)
+        return totals * float(self.scale) / 2 ** self.fraction + 511.5
+
+
+@dataclasses.dataclass
+class Difference:
+    differences: numpy.ndarray
+
+    @property
+    def rms(self):
+        return float(numpy.sqrt(numpy.mean(self.differences ** 2)))
+
+    @property
+    def largest(self):
+        return float(numpy.max(numpy.abs(self.differences)))
+
+    @property
+    def count(self):
+        return int(numpy.count_nonzero(self.differences))
+
+    def line(self, label):
+        return (f"{label}: {self.rms:.3f} LSB rms, {self.largest:.3f} LSB largest, "
+                f"{self.count} of {self.differences.size} conversions differ")
+
+
+def weighted_difference(first, second, calibration):
+    """The difference of two raw decision records, each weighted by the same stored calibration."""
+    if len(first) != len(second):
+        raise ValueError(f"records of {len(first)} and {len(second)} conversions")
+    return Difference(calibration.values(first) - calibration.values(second))

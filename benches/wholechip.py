@@ -356,15 +356,11 @@ def conversions(time, values, vdd, first_after=0.0):
     return found
 
 
-def volts_per_weight(time, values, conversion, bit_weights, vref):
-    """Fit the top-plate difference before each decision to the known bit pattern.
-
-    Returns the volts per unit of differential weight, which includes the devices'
-    capacitance on the top plates, and the sampled difference in volts.
-    """
+def residues(time, values, conversion, bit_weights):
+    """Each decision's top-plate difference and the weight that its trial pattern takes from the sample."""
     raw = conversion["raw"]
     sampled = numpy.array([1.0 if i in SAMPLE_BITS else 0.0 for i in range(12)])
-    rows, measured = [], []
+    taken, measured = [], []
     # read each residue 0.5 ns before the comparator clock, which the controller's delays move
     delays = budget_delays()
     lead = delays["delay_clk_cmp"] - delays["delay_sample"] - 0.5e-9
@@ -372,9 +368,37 @@ def volts_per_weight(time, values, conversion, bit_weights, vref):
         bit = 11 - k
         pattern = numpy.array([raw[i] if i > bit else (1.0 if i == bit else 0.0) for i in range(12)])
         when = conversion["instant"] + (k + 1) * PERIOD + lead
-        difference = at(time, values["top_p"], when) - at(time, values["top_n"], when)
-        rows.append([1.0, -float(numpy.dot(pattern - sampled, bit_weights))])
-        measured.append(difference)
-    solution, *_ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(measured), rcond=None)
+        taken.append(float(numpy.dot(pattern - sampled, bit_weights)))
+        measured.append(at(time, values["top_p"], when) - at(time, values["top_n"], when))
+    return numpy.array(taken), numpy.array(measured)
+
+
+def volts_per_weight(time, values, conversion, bit_weights, vref):
+    """Fit the top-plate difference before each decision to the known bit pattern.
+
+    Returns the volts per unit of differential weight, which includes the devices'
+    capacitance on the top plates, and the sampled difference in volts.
+    """
+    taken, measured = residues(time, values, conversion, bit_weights)
+    rows = numpy.column_stack([numpy.ones_like(taken), -taken])
+    solution, *_ = numpy.linalg.lstsq(rows, measured, rcond=None)
     sampled_volts, scale = solution
     return scale, sampled_volts
+
+
+def held_values(time, values, found, bit_weights):
+    """One volts per weight fitted over every conversion's residues, and each conversion's sampled difference.
+
+    Each conversion keeps its own sampled value and all share the scale, so the scale is the
+    slope of the residues about each conversion's means.
+    """
+    if len(found) < 2:
+        raise BenchError(f"{len(found)} conversions are too few for a shared volts per weight")
+    pairs = [residues(time, values, conversion, bit_weights) for conversion in found]
+    centred_taken = numpy.concatenate([taken - taken.mean() for taken, _ in pairs])
+    centred_measured = numpy.concatenate([measured - measured.mean() for _, measured in pairs])
+    scale = -float(numpy.dot(centred_taken, centred_measured) / numpy.dot(centred_taken, centred_taken))
+    held = numpy.array([float(numpy.mean(measured + scale * taken)) for taken, measured in pairs])
+    if not scale > 0 or not numpy.all(numpy.isfinite(held)):
+        raise BenchError(f"the residues give volts per weight {scale} and held values {held}")
+    return scale, held
