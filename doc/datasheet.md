@@ -82,7 +82,9 @@ ff_hot, 363 ps at tt, 387 ps at ss_cold), and the held sine's gain is 0.99993, 0
 0.99905 of the input at those corners. Both come from the CI of commit 424a27a (sine bench and
 the front-end deck it runs, schematic cells with the extracted array). A fixed delay is no
 error for a sampled signal, so the sine bench compares each code with the ideal code of the
-input at that instant.
+input at that instant, and with its unrounded ideal value after a gain and an offset are fitted
+out. The sine carries a DC offset of 0.25 LSB, so that the 32 samples do not mirror each other
+in pairs.
 
 ## Calibration
 

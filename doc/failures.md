@@ -496,10 +496,13 @@ Against the source at the sampling control's edge itself the codes lie 1.8 to 2.
 
 The ss_cold figures were first read by this bench from the waveforms of commit 0233db5's CI
 run, and tt and ff_hot from runs of the bench on commit 2822e24. The CI of commit 424a27a gave
-the same code figures at all three corners, and 0.500 LSB for the model row at ss_cold. At ss_cold both rows miss 0.5 LSB. No decision goes wrong
-(previous entry), and the excess over plain rounding is the converter's own last step: bit 0
-weighs 0.65 LSB, so even an ideal SAR with these weights leaves 0.34 LSB rms, and the record's
-second half mirrors its first, so 16 independent errors carry the figure. The held plates at
+the same code figures at all three corners, and 0.500 LSB for the model row at ss_cold. At
+ss_cold both rows missed 0.5 LSB, and no decision goes wrong (previous entry). The account first
+recorded here, that the excess over rounding is the converter's last step (bit 0 weighs 0.65 LSB,
+so an ideal SAR with these weights leaves 0.34 LSB rms), is right for the error against the
+unrounded source but not for these rows. They compare integer codes with rounded ideal codes,
+so they read the root of k/32 for k codes off by one (0.530 LSB is 9 codes), and the miss fits
+the front end's gain better ("Sine rows against rounded ideal codes" below). The held plates at
 ss_cold also sit 0.09% below the source (-0.45 LSB at the tone's peaks) and carry a charge
 offset of about +0.13 LSB that builds up while the comparator's tail discharges during the
 decisions. Three attempts were recorded. The bench as it was read 0.530 LSB. The step cap with
@@ -512,7 +515,9 @@ clock left for it.
 
 The CI run of commit 424a27a read the model row at 0.500 LSB at ss_cold, with the front end's
 gain at 0.999053 from its deck, so that row is met there with no margin left, and its pending
-row was dropped. The code row read 0.530 LSB and stays open.
+row was dropped. The code row read 0.530 LSB and stayed open. With the DC offset that the sine
+carries since, it reads 0.468 LSB at ss_cold and is met ("Sine rows against rounded ideal
+codes").
 
 ## Small input-pair fault moved to the comparator bench
 The planted fault that shrinks the comparator's input pair was caught on the model bench's INL
@@ -529,3 +534,117 @@ before the model took the front end's gain. The CI of commit 424a27a read 0.500 
 failed under the row and signoff failed the run for it. The row was dropped. A pending row
 must follow the latest run of its bench.
 
+## Sine rows against rounded ideal codes
+The sine_code_error row compares each integer code with the rounded ideal code of the held
+source, so every error is 0 or 1 LSB and the row reads the root of k/32 for k codes off by one.
+On this row the model's ideal instance (the nominal instance with the extracted array's
+capacitors and no device load, comparator threshold, noise or front end, W0 = 0.6486 LSB) reads
+0.401 LSB on average over 20,000 records of the bench's tone with random phases and sub-LSB
+offsets, 0.250 to 0.530 LSB between the 5th and 95th percentiles, and lies above 0.5 LSB in 7.3%
+of the records. The same records converted with a front-end gain of 0.99907, which the held
+plates showed at ss_cold, lie above 0.5 LSB in 85.9% of the records, because at the tone's peaks
+the held input sits 0.45 LSB below the source and the rounded ideal codes do not follow it. The
+recorded miss at ss_cold is the front end's gain on a rounded row more than the last step.
+
+Two things were changed in the bench, and the row was kept as it was.
+
+- With 15 cycles in 32 samples the record mirrors itself, x[n+16] = -x[n], so half of its
+  errors repeat. The sine now carries a DC offset of 0.25 LSB (0.456 mV differential), which
+  makes all 32 samples independent without a longer run.
+- A new row, sine_code_error_unrounded, compares each code with the unrounded ideal value of
+  its held input, 511.5 plus the input over the volts per weight, scaled to 1023 codes. The
+  volts per weight is fitted over the residues of every conversion (one scale, each conversion
+  with its own held value) in place of the first conversion's. A gain and an offset are fitted
+  out, and the bench prints them as code_gain and code_offset_lsb.
+
+The limit of the new row, 0.414 LSB, is the 99th percentile of the ideal instance's figure over
+the 20,000 records (`python3 benches/sine_limit.py --netlist
+build/signoff/ovecal/netlists/ovecal_cdac_array.spice`, seed 5, the generator and extracted
+array of commit 95248ed, 293 s). The instance reads 0.331 LSB on average and 0.273 to 0.388 LSB
+between the 5th and 95th percentiles, close to the square root of (1 + W0^2)/12 = 0.34 LSB less
+the two fitted parameters. At the bench's own offset of 0.25 LSB the 99th percentile is 0.398
+LSB, and without an offset 0.411 LSB. The random offsets stand for the converter's own offset,
+which adds to the bench's. No transistor figure entered the limit.
+
+| run (sine bench on commit 95248ed, schematic cells with the extracted array) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sine_code_error, codes against the rounded ideal codes, rms and largest, LSB | 0.306, 1 | 0.468, 1 | 0.250, 1 |
+| sine_code_error_unrounded, LSB rms | 0.281 | 0.345 | 0.285 |
+| code gain and offset against the unrounded ideal | 0.999424, -0.093 LSB | 0.999283, +0.096 LSB | 0.999927, -0.095 LSB |
+| volts per weight, every conversion and first conversion | 0.978356, 0.978620 | 0.984154, 0.984459 | 0.971552, 0.971472 |
+| sine_model_agreement, rounded, LSB rms | 0.250 | 0.468 | 0.250 |
+| SNDR, dB | 61.69 | 60.13 | 61.66 |
+
+With the offset, sine_code_error is met at all three corners, so its pending row was dropped.
+
+## Model against the transistors before rounding
+The sine_model_agreement row compared rounded codes, so a single decision turned by a few
+microvolts moved it by a whole code, and the luck of rounding entered twice. A new row,
+sine_model_unrounded, compares the decisions. The model's nominal instance converts the held
+input of the run's front end, and both raw decision records are weighted by the offset, weights
+and scale that the run's calibration stored. A decision that differs then shows as its weight.
+The row's limit is 0.15 LSB rms, because an unmodelled error of that size costs about 0.6 dB at
+59 dB.
+
+The whole-circuit controller is built with one calibration repeat, and its stored values are
+internal. The bench reads the 13 calibration frames back from the controller's lines (the kept
+bits and the search's upper bits on b and dd in each frame's last clock, and the last search
+decision on cmp_b just after it) and runs them through model.calibrate, the controller's
+arithmetic that the model bench checks against the RTL's stored values on every instance. The
+bench fails unless all 32 controller codes follow from their raw decisions with the result, and
+cal_nominal and cal_fault agree with it. A conversion starts from the fixed sampling pattern
+with the d-DAC disabled, so the stored values take no part in any conversion's decisions, only
+in the weighting. The held input given to the model is the delayed source times the gain plus
+the offset fitted to the held plates, taken in the run's volts per weight and given to the model
+at its own (0.978369 against 0.978356 at tt).
+
+| run (sine bench on commit 95248ed, as above) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| front end's gain and offset on the held plates, and their scatter beyond the fit | 0.999376, +0.004 LSB, 0.060 LSB rms | 0.999005, +0.030 LSB, 0.087 LSB rms | 0.999866, -0.022 LSB, 0.052 LSB rms |
+| sine_model_unrounded, LSB rms, conversions that differ | 0.197, 3 of 32 | 0.283, 6 of 32 | 0.202, 3 of 32 |
+| model on each conversion's held plates, LSB rms, conversions that differ | 0.227, 4 of 32 | 0.286, 7 of 32 | 0.202, 3 of 32 |
+| model on the line of the transistors' weighted values, LSB rms, conversions that differ | 0.114, 1 of 32 | 0.306, 7 of 32 | 0.230, 4 of 32 |
+
+Every difference is one W0 (0.643 LSB at tt, 0.653 at ss_cold, 0.660 at ff_hot), a last step
+taken the other way, sometimes through the redundancy of bits 1 to 3 in place of bit 0 itself.
+The held plates lie 0.060, 0.087 and 0.052 LSB rms from the fitted line at tt, ss_cold and
+ff_hot. Most of that is the front end's distortion and settling, 78, 133 and 62 uV rms (0.043,
+0.073 and 0.034 LSB) in the front-end deck of the same runs, and the rest is the charge error
+that builds up during the decisions (0.03 and 0.06 LSB rms beyond its fit at tt and ss_cold,
+"Sine codes at ss_cold further from their fit than rounding"). The nominal instance has neither,
+and a residue that lies closer than that to bit 0's threshold turns the last decision. An input
+error of sigma rms turns a share of about 0.8 sigma / W0 of the last decisions, so the row reads
+about the root of 0.8 sigma W0. Its 0.15 LSB therefore stands for an unmodelled input error of
+about 0.043 LSB rms, which costs about 0.03 dB at 59 dB.
+
+Three attempts were recorded, all on the same runs, and each is printed by the bench. The row as
+defined gave 0.197, 0.283 and 0.202 LSB at tt, ss_cold and ff_hot. Giving the model each
+conversion's held value as its plates read it did not remove the differences, so they do not
+come from the line alone. The charge error builds up during the decisions themselves.
+Giving it the line of the transistors' own weighted values against the source gave 0.114 LSB at
+tt but 0.306 and 0.230 LSB at ss_cold and ff_hot. The row stays open at all three corners, with
+its best figures listed in signoff/pending. It closes once the nominal instance carries the
+front end's distortion and the decisions' charge error sample by sample.
+
+## Sine model row reading like the code row
+In the CI of commit 424a27a the model row read 0.354 and 0.306 LSB at tt and ff_hot, as the code
+row did, and 0.500 against 0.530 LSB at ss_cold, where earlier runs had given 0.530 for both.
+The nominal instance does not return the ideal codes. It is a SAR with the same weights, so its
+codes leave the rounded ideal codes wherever its own last step moves them, at about one sample
+in six. If the model leaves the ideal codes at a set B of samples and the controller leaves the
+model's codes at a set D, the code row counts the samples in B or D but not in both (where both
+moves are one code and cancel), so the two rows read alike whenever half of B lies in D. Nothing
+in the circuit makes that so. The rows agree in their count of codes off by one, not code by
+code, and each row takes only the values of the root of k/32 for a small k from the same last
+step, so they agree often.
+
+The record of those runs was rebuilt outside the bench from the sampling instants of the tt run
+above, with no offset, the source 363 ps early and the deck's gain of 0.999422, and converted by
+that run's nominal instance. The nominal instance leaves the ideal codes at samples 14, 23, 24
+and 25. Its codes at samples 16, 23, 24 and 30 (986, 342, 590 and 103) are those that a reading
+of the CI of commit 05fa43e at tt found against the controller's 985, 341, 591 and 104. The
+controller's codes then leave the ideal ones at samples 14, 16, 25 and 30, four as that reading
+found, and two of the model's four lie among them, so both rows read 0.354 LSB. In the runs
+above, with the offset, the rows read 0.306 and 0.250 LSB at tt. At ss_cold both read 0.468 LSB,
+with 7 codes off in each row and only 3 of them at the same samples. At ff_hot both read 0.250
+LSB, with 2 codes off in each row at different samples.
