@@ -10,8 +10,12 @@ checked against the design as built. Findings V1 to V9 come from a review of the
 whole circuit, read at its netlists, benches, controller, model and flow and at the
 waveforms of its sign-off run. Findings W1 to W10 come from a review of the signed-off
 circuit, which also reran CI on a clean clone and ran the comparator-on-DAC bench at the
-skewed process corners. Rows still open name the part that is not done; their items stand in
-signoff/pending.
+skewed process corners. Findings X1 to X5 come from a review of the work that cut CI's cost,
+read at its benches, documents and cost tables, with a Monte Carlo of an ideal SAR for the sine
+rows. Findings D1 to D8 come from two reviews of the d-DAC's redesign, each made before the
+design's first whole-circuit run by a reviewer who had no part in it, with the ddac bench and
+short decks on the analog core. Rows still open name the part that is not done; their items
+stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +304,67 @@ signoff/pending.
        and not taken, because it moved 12 of the 32 sine codes at ss_cold. The CPU aimed at
        is not reached (README, "CI cost").
      - README's CI times; budget_ci_time in signoff/pending
+   * - D1
+     - critical
+     - The first redesign, a binary-weighted resistor DAC a side (35 MOSFETs), drew vref·G·x(1-x)
+       a side: 54 uA at code 16, 42 uA at code 8 and none at codes 0 and 31. Through the bench's
+       10 ohm source this moved the top plates by up to 6.9 d-DAC steps between the codes that
+       one calibration step compares, and MCT(0) and MCT(1), which sample at the offset's code or
+       at code 0, would have read 0.2 to 0.45 W0 low.
+     - The d-DAC puts bit 4 on the N dummy and a 16-tap string, whose current never changes, on
+       the P dummy through a tree that carries none. The step became W0/16, with the
+       controller's nominal weights, the model, the cal bench and the logic testbench (Design
+       failures, "d-DAC current from vref followed the code").
+     - ddac_reference row (vref at every code through 10 ohm, in steps) at every corner and at
+       the crossings; mct and mct_mismatch rows
+   * - D2
+     - minor
+     - The first redesign's settling row took 8-code steps only, while calibration moves the
+       code by up to 23 at clock 5.
+     - The bench walks every code and then makes calibration's moves from the sample codes 0,
+       15, 16 and 31 to the trial codes 8 and 23 and back, and across the middle.
+     - ddac_settling and ddac_settling_mismatch rows
+   * - D3
+     - minor
+     - README, the schematic's notes and doc/failures.md did not describe the redesign.
+     - Mended with the second redesign.
+     - reading the documents
+   * - D4
+     - critical
+     - tests/cases/model_calibration.txt was written by the controller with the old nominal
+       weights, so the arithmetic test failed with the new ones and CI stopped in pytest.
+     - The record is written again by the model bench with the new constants.
+     - test_model
+   * - D5
+     - major
+     - The settling row loaded the d-DAC with two ideal MIM units, drove its codes through buf_2
+       and left out the moves 31 to 16, 0 to 23 and 15 to 23. With the drawn array (96 fF a
+       dummy) and the core's buf_1 the difference lay 0.50 step from its final value 5 ns after
+       0 to 23 at ss_cold, against a 0.25 step row.
+     - The bench drives the drawn array through buf_1 and makes those moves. out's NOR has
+       16 um PMOS, taps 12 to 15 pass 12 um PMOS beside their NMOS, the tree's NMOS are 3 um,
+       the string units are 740 ohm and the header 200 um. The worst move reads 0.157 step at
+       ss_cold, 0.166 with mismatch and 0.113 at the crossings (Design failures, "d-DAC tree
+       slow at the top taps at ss_cold").
+     - ddac_settling and ddac_settling_mismatch rows at every corner and at the crossings
+   * - D6
+     - minor
+     - The sample code of MCT(1) still took 112 sixteenths (7 steps) off the offset, which
+       centred its z0 trial for W0 = 15.5 steps; with the new step it sat 0 to 1 step above
+       threshold, a step nearer code 31.
+     - The controller and the model take W0 less 8.5 steps, from the nominal W0.
+     - logic bench cases with noise and offsets of 14 to 60 steps; cal bench at three corners
+   * - D7
+     - minor
+     - UNIT_LSB of 256 assumed W0 = 16 steps, while the extracted array's dummies couple 1.7%
+       more than two units of bit 0 and the d-DAC's header drop makes its step 0.43% short.
+     - UNIT_LSB is 253 and UNIT_MSB 9193, from the extracted array at tt (W0 = 15.80 steps).
+       The d-DAC's own gain moves by 0.03% between the corners (ddac bench); the array's
+       ratio was taken at tt only.
+     - cal bench offset step; calibration_nominal_bits row
+   * - D8
+     - minor
+     - The array's schematic note still gave the step as 2/31 of W0, and README the 248 MOSFETs
+       of the switch trees.
+     - Mended.
+     - reading the documents
