@@ -13,15 +13,15 @@ import model  # noqa: E402
 from ovecal import codes  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-# Instance 4 of a model bench run at tt (benches/model.py writes these records), whose offset of
-# -1010 sixteenths leaves bits 0 to 2 out of range.
+# Instance 31 of a model bench run at tt (benches/model.py writes these records), whose offset of
+# -1119 sixteenths leaves bits 0 to 2 out of range.
 RECORD = CASES / "model_calibration.txt"
 
 
 def test_calibration_frames_give_the_stored_weights():
     frames, stored = model.read_calibration(RECORD)
     offset, weight, fault, scale, outside = model.calibrate(frames)
-    assert offset == stored["offset"] == -1010
+    assert offset == stored["offset"] == -1119
     assert weight == [stored["weights"][bit] for bit in range(12)]
     assert (int(fault), scale) == (stored["cal_fault"], stored["scale"])
     assert outside == [0, 1, 2]
