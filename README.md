@@ -4,7 +4,8 @@ ovecal is a 10-bit, 5 MS/s differential SAR ADC hard macro for the baseband of a
 radio receiver on SKY130 (sky130A). Its capacitor DAC is sub-binary, with 12 steps of radix
 near 1.85 split by a bridge capacitor, so every decision has redundancy. At start-up the
 controller measures the DAC's bit weights by major-carrier-transition (MCT) testing with a
-small resistor-string d-DAC on the dummy capacitors, and from then on it maps each 12-step raw
+small d-DAC on the dummy capacitors, in sixteenths of the smallest weight, and from then on it
+maps each 12-step raw
 code to a calibrated 10-bit code with those weights. The technique follows "An MCT-Based
 Bit-Weight Extraction Technique for Embedded SAR ADC Testing and Calibration" (Journal of
 Electronic Testing, 2012), Sections 4.2 to 4.5.
@@ -16,7 +17,7 @@ Electronic Testing, 2012), Sections 4.2 to 4.5.
                                | CDAC N    |                |
  vinn --[bootstrapped switch]--+-- top_n --+----------------+
                                   ^   ^ dummy bottom plates
-        bottom-plate drivers -----+   +-- d-DAC (31 res_high_po segments on vref, 5 bits)
+        bottom-plate drivers -----+   +-- d-DAC (bit 4, and a 16-tap res_high_po string)
                   ^                        ^
    controller (SystemVerilog): sample, S_eq, b[11:0], dd[4:0], dd_en, clk_cmp  <-- cmp
    clk, rst_n, start --> controller --> raw, code, done, cal_busy, cal_fault, cal_nominal

@@ -694,3 +694,26 @@ found, and two of the model's four lie among them, so both rows read 0.354 LSB. 
 above, with the offset, the rows read 0.306 and 0.250 LSB at tt. At ss_cold both read 0.468 LSB,
 with 7 codes off in each row and only 3 of them at the same samples. At ff_hot both read 0.250
 LSB, with 2 codes off in each row at different samples.
+
+## MCT errors moved by a step with the new d-DAC
+The cal bench at tt read mct 0.088 W0 with the new d-DAC against 0.025 with the string d-DAC
+(commits 0a9e37f and 05fa43e, run side by side, schematic cells with the extracted array).
+Every MCT error of bits 2 to 11 moved by about -0.066 W0, one d-DAC step, and those of bits 0
+and 1 by +0.03 W0. The one-repeat offset step resolved -1.5 steps where it had resolved -0.5, so
+every MCT that removes the offset moved with it. The bench's MCTs are whole steps and the
+offset a half-integer, so their errors scatter by up to a step in a noiseless run, and the
+comparator on the core showed the same threshold at d-DAC codes 0, 8, 15, 16, 17, 23, 24 and 31
+to 1 uV (the cmpdac deck run with the code changed between its frames, both d-DACs). The three
+mismatch draws at tt read 0.016 to 0.100 W0 against 0.044 to 0.178, ss_cold 0.059 W0 and
+ff_hot 0.084 W0 (0.066 and 0.082 before). Outside CI, three mismatch draws at ff_hot read up to
+0.227 W0 with the new d-DAC and 0.242 W0 with the old, where a draw's 30-step offset splits the
+mirrored and plain MCTs by about 0.2 W0; that belongs to the threshold balance of the drawn
+core (signoff/pending, review_w1_threshold_balance).
+
+## Input-pair fault on a model row
+With comparator_pair_small on the comparator bench alone, no planted circuit fault moved a
+figure of the model. The same patch now also stands as comparator_pair_small_model, which
+fails the model bench's INL row: at tt it read 11.3 LSB and a 5th-percentile SNDR of 55.7 dB,
+with an offset sigma of 15.9 mV and 456 uV of noise (model bench on a patched copy of commit
+0085152, schematic cells with the extracted array). The fault costs three model-bench runs,
+the cheapest model run there is.
