@@ -68,10 +68,17 @@ beside the analog power, never added to it.
 
 The cal bench finds every mid-scale transition to a cell of 1/8 LSB, and all its searches end
 on one grid, so a shift of 0 LSB means under 1/8 LSB and 0.125 LSB means between 0 and 1/4 LSB.
-The six listed misses of the logic bench come from three cases whose stored top weight lies
-just over 1 LSB from its true value under 0.5 mV of comparator noise, so that 10 to 104 of
-their 2048 ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The
+The five listed misses of the logic bench come from three cases under 0.5 mV of comparator
+noise, two of which store the top weight just over 1 LSB from its true value, so that 4 to 278
+of their 2048 ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The
 datasheet has the block figures at the four crossings of the supply and temperature ranges.
+
+The whole-circuit benches (cal, dc_codes, sine and ramp_start) simulate a controller built with
+one calibration repeat (the Makefile's -GREPEATS=1), where the product repeats each step 16
+times. In a noiseless transient the 16 repeats are identical, so one stands for them and the
+calibration takes 326.5 clocks in place of 3,551.5. The logic bench runs the product's 16
+repeats, whose first code comes 3,578.5 clocks (44.7 us) after reset is released, and the
+model bench runs them with comparator noise.
 
 ## CI cost
 
