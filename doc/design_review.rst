@@ -304,6 +304,54 @@ stand in signoff/pending.
        and not taken, because it moved 12 of the 32 sine codes at ss_cold. The CPU aimed at
        is not reached (README, "CI cost").
      - README's CI times; budget_ci_time in signoff/pending
+   * - X1
+     - high
+     - sine_code_error compares each code with the rounded ideal code, so it counts codes off by
+       one (0.530 LSB at ss_cold is 9 of 32), an ideal SAR passes 0.5 LSB in only 93.5% of
+       records, and the 32-sample record mirrors its halves. The volts per weight came from the
+       first conversion only.
+     - The row stays, with its miss in signoff/pending. A new row judges each code against the
+       unrounded ideal value of its held input, with the gain and offset fitted out and
+       printed, the volts per weight fitted over every conversion, and a 0.25 LSB DC offset
+       that breaks the mirror. Its limit, 0.414 LSB, is the 99th percentile of the model's
+       ideal instance on the same record over 20,000 random phases and offsets
+       (benches/sine_limit.py).
+     - sine_code_error_unrounded row at every corner; tests/test_sine_errors.py (known gain
+       error, known offset, one decision flipped, garbled records)
+   * - X2
+     - high
+     - sine_model_agreement compared rounded codes of a model that calibrates its own DAC with
+       the transistors' codes, and met its row at exactly 0.500 LSB at ss_cold.
+     - A new row compares before rounding: the nominal instance converts the held input of
+       the run's front end, and both raw records are weighted by the weights, offset and scale
+       that the run's calibration stored, read back from the calibration frames with the
+       controller's arithmetic and checked against the run's codes. It misses its 0.15 LSB at
+       every corner after three recorded attempts and stands in signoff/pending. Why the old
+       model and code rows read alike is in Design failures, "Sine model row reading like the
+       code row".
+     - sine_model_unrounded row at every corner; tests/test_stored_weights.py
+   * - X3
+     - high
+     - After comparator_pair_small moved to the comparator bench, no planted circuit fault
+       moved a figure of the model.
+     - The same patch also stands as comparator_pair_small_model, which fails the model
+       bench's INL row (11.3 LSB at tt on a patched copy).
+     - comparator_pair_small_model fault
+   * - X4
+     - medium
+     - README divided wall minutes into CPU minutes, gave the whole-circuit share as 80% where
+       it was 76%, and the d-DAC's 263 MOSFETs were half the cost of every whole-circuit time
+       point though idle in conversion.
+     - README compares CPU with CPU. The d-DAC now has 56 MOSFETs, which took about 40% off
+       each whole-circuit bench at tt, run side by side (README, "CI cost").
+     - README's cost table; clean-clone CI
+   * - X5
+     - medium
+     - No document said that the whole-circuit benches run a one-repeat controller, and the
+       time from reset to the first code at 16 repeats was not given.
+     - README and the datasheet say so, with the reason, and the logic bench prints the
+       product's start-up time (3,578.5 clocks to the first code).
+     - logic bench's first_code_clocks; README and datasheet
    * - D1
      - critical
      - The first redesign, a binary-weighted resistor DAC a side (35 MOSFETs), drew vref·G·x(1-x)

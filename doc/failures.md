@@ -553,10 +553,12 @@ The d-DAC now puts bit 4 of the code on the N dummy through a NOR on the header'
 feeds the P dummy from a 16-tap string through a four-level tree that selects tap 15 - (code mod
 16), with half-unit segments at both ends of the string. The difference of the two dummies is
 (k - 15.5)/16 of the reference, the string always carries the same current, and the tree carries
-none. The ddac bench reads 62.55 to 62.59 uA from vref at every code and moves vref by 1e-5 of a
-step at tt (55 MOSFETs). The step is W0/16 where the string's was W0/15.5, so the controller's
-nominal weights became 256 and 9311 sixteenths of a step per unit (248 and 9020 before), with
-the model, the cal bench and the logic testbench. The midpoint 15.5 and the search codes stay.
+none. The ddac bench reads 84.2 uA from vref at tt at every code and moves vref by under 1e-6 of
+a step (56 MOSFETs, commit 0a9e37f). The step is W0/16 where the string's was W0/15.5, so the
+controller's nominal weights became 253 and 9193 sixteenths of a step per unit (248 and 9020
+before), taken from the extracted array at tt, with the model, the cal bench and the logic
+testbench. The midpoint 15.5 and the search codes stay, and bit 1's sample code takes W0 less
+8.5 steps off the offset in place of 7 steps.
 
 ## d-DAC tree slow at the top taps at ss_cold
 With 2 um LVT PMOS in the transmission gates that pass taps 13 to 15 (0.84 to 0.97 V), the
