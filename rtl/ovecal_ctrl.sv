@@ -853,10 +853,34 @@ module ovecal_settling_add #(
 );
 
   localparam int LOW = WIDTH / 2;
+  localparam int LOW_SPLIT = LOW / 2;
+  localparam int HIGH_SPLIT = (WIDTH - LOW) / 2;
 
   logic [WIDTH-1:0] augend;
   logic [WIDTH-1:0] addend;
   logic             carry;
+
+  // Each half adds its two quarters side by side, the upper quarter once for either carry, and
+  // picks the upper result by the lower quarter's carry. A half-width ripple missed setup at the
+  // slow corner.
+  function automatic logic [LOW:0] add_low(input logic [LOW-1:0] x, input logic [LOW-1:0] y, input logic c);
+    logic [LOW_SPLIT:0] first;
+    logic [LOW-LOW_SPLIT:0] plain, carried;
+    first = {1'b0, x[LOW_SPLIT-1:0]} + {1'b0, y[LOW_SPLIT-1:0]} + (LOW_SPLIT+1)'(c);
+    plain = {1'b0, x[LOW-1:LOW_SPLIT]} + {1'b0, y[LOW-1:LOW_SPLIT]};
+    carried = {1'b0, x[LOW-1:LOW_SPLIT]} + {1'b0, y[LOW-1:LOW_SPLIT]} + (LOW-LOW_SPLIT+1)'(1);
+    add_low = {first[LOW_SPLIT] ? carried : plain, first[LOW_SPLIT-1:0]};
+  endfunction
+
+  function automatic logic [WIDTH-LOW-1:0] add_high(input logic [WIDTH-LOW-1:0] x, input logic [WIDTH-LOW-1:0] y,
+                                                     input logic c);
+    logic [HIGH_SPLIT:0] first;
+    logic [WIDTH-LOW-HIGH_SPLIT-1:0] plain, carried;
+    first = {1'b0, x[HIGH_SPLIT-1:0]} + {1'b0, y[HIGH_SPLIT-1:0]} + (HIGH_SPLIT+1)'(c);
+    plain = x[WIDTH-LOW-1:HIGH_SPLIT] + y[WIDTH-LOW-1:HIGH_SPLIT];
+    carried = x[WIDTH-LOW-1:HIGH_SPLIT] + y[WIDTH-LOW-1:HIGH_SPLIT] + (WIDTH-LOW-HIGH_SPLIT)'(1);
+    add_high = {first[HIGH_SPLIT] ? carried : plain, first[HIGH_SPLIT-1:0]};
+  endfunction
 
   // The operands are registered first, away from their other loads, and the upper half takes the
   // lower half's carry a clock late, so the sum is right three clocks after the operands last moved.
@@ -869,8 +893,8 @@ module ovecal_settling_add #(
     end else begin
       augend <= a;
       addend <= SUBTRACT ? ~b : b;
-      {carry, sum[LOW-1:0]} <= {1'b0, augend[LOW-1:0]} + {1'b0, addend[LOW-1:0]} + (LOW+1)'(SUBTRACT);
-      sum[WIDTH-1:LOW] <= augend[WIDTH-1:LOW] + addend[WIDTH-1:LOW] + (WIDTH-LOW)'(carry);
+      {carry, sum[LOW-1:0]} <= add_low(augend[LOW-1:0], addend[LOW-1:0], SUBTRACT);
+      sum[WIDTH-1:LOW] <= add_high(augend[WIDTH-1:LOW], addend[WIDTH-1:LOW], carry);
     end
   end
 

@@ -719,3 +719,16 @@ fails the model bench's INL row: at tt it read 11.3 LSB and a 5th-percentile SND
 with an offset sigma of 15.9 mV and 456 uV of noise (model bench on a patched copy of commit
 0085152, schematic cells with the extracted array). The fault costs three model-bench runs,
 the cheapest model run there is.
+
+## Settling adder too slow at the slow corner after the d-DAC's constants changed
+The clean-clone CI of commit 2c279bb missed two flow rows at the slow corner: setup by 0.522 ns
+on a path through the base-offset adder's half-width ripple (add_base_offset.addend[1] to its
+carry, 7 bits), and the comparator clock's early margin by 0.157 ns (clk_cmp left 0.243 ns after
+the registers' clock against the budget's 0.40 ns). The controller's constants for the new d-DAC
+had changed its synthesis, and with it the placement of the clock gate. Each half of
+ovecal_settling_add now adds its two quarters side by side, the upper quarter once for either
+carry, and picks the upper result by the lower quarter's carry. The flow run on that controller
+(flow bench at tt, routed controller, run in the work tree before the next commit) gave setup
++0.091 ns, hold +0.097 ns and a comparator-clock margin of +0.046 ns (clk_cmp 0.446 ns after the
+registers' clock at the slow corner); the gate's clock kept its buf_1, and the budget is unchanged.
+The logic bench gave 0 failures and its 5 listed misses.
