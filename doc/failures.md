@@ -728,7 +728,7 @@ the registers' clock against the budget's 0.40 ns). The controller's constants f
 had changed its synthesis, and with it the placement of the clock gate. Each half of
 ovecal_settling_add now adds its two quarters side by side, the upper quarter once for either
 carry, and picks the upper result by the lower quarter's carry. The flow run on that controller
-(flow bench at tt, routed controller, run in the work tree before the next commit) gave setup
+(flow bench at tt on the sources of commit f84cc77, routed controller) gave setup
 +0.091 ns, hold +0.097 ns and a comparator-clock margin of +0.046 ns (clk_cmp 0.446 ns after the
 registers' clock at the slow corner); the gate's clock kept its buf_1, and the budget is unchanged.
 The logic bench gave 0 failures and its 5 listed misses.
