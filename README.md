@@ -37,14 +37,11 @@ Model figures come from the real-number model with the controller under Verilato
 block figures the model bench simulates at its own corner. The list of what is not met or not
 built is `signoff/pending`.
 
-CI on a clean clone of commit 424a27a (`bash .ci/run` with an empty HOME, 8 cores of an AMD
-EPYC virtual machine, nothing else running) took 76.7 minutes and 411 CPU minutes (24,512 s
-user and 135 s system), against the 60 minutes and the 40% of commit 0233db5's CPU aimed at,
-and both are listed in signoff/pending. Its sign-off of signoff/ovecal.toml ended SIGNOFF FAIL
-only because the pending row of sine_model_agreement had nothing failing under it (the row
-read 0.500 LSB at ss_cold); that row was dropped in the next commit. A clean-clone CI of that
-commit was started but had not finished when this was written, and no run on 2 cores was
-made. At 411 CPU minutes a 2-core machine needs at least 205 minutes, beyond CI's limit.
+CI on a clean clone of commit ea68500 (`bash .ci/run` with an empty HOME, 8 cores of an AMD
+EPYC virtual machine, nothing else running) took 40.2 minutes and 202.6 CPU minutes (12,087 s
+user and 67 s system). Its sign-off of signoff/ovecal_cdac_array.toml ended SIGNOFF PASS and
+that of signoff/ovecal.toml SIGNOFF OPEN, with only the pending rows sine_code_error and
+sine_model_unrounded failing. No run on 2 cores was made of that commit; see "CI cost".
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
@@ -82,55 +79,80 @@ model bench runs them with comparator noise.
 
 ## CI cost
 
-The table gives the CPU minutes of each bench, summed over its corners and mismatch draws,
-in the sign-off of signoff/ovecal.toml. Before is the CI of commit 0233db5 on this machine,
-where each run's wall time stands for its CPU (one thread each; the sign-off's total was 466
-CPU minutes of user time against 496 minutes of summed wall time, with other jobs beside it).
-After is the CI of commit 424a27a, from each Python bench's own CPU line (its simulator and
-model runs included) and from wall time for the plain decks. `python3 doc/ci_cost.py OLD NEW`
-writes it from two report folders.
+CPU is compared with CPU. Each total is the user and system time that `/usr/bin/time` gave for
+a whole clean-clone `.ci/run` on 8 cores of the same kind of machine with nothing else running:
 
-| part | bench | runs before | CPU min before | runs after | CPU min after |
+| commit | wall min | CI CPU min | of commit 0233db5's | sign-off benches, CPU min | whole-circuit benches, CPU min |
 |---|---|---|---|---|---|
-| spec | bootsw | 3 | 3.8 | 3 | 3.4 |
-| spec | cal | 6 | 165.2 | 6 | 144.7 |
-| spec | cdac | 3 | 16.1 | 3 | 7.0 |
-| spec | cmpdac | 3 | 24.0 | 3 | 14.1 |
-| spec | comparator | 3 | 2.4 | 3 | 2.3 |
-| spec | dc_codes | 3 | 73.6 | 3 | 56.2 |
-| spec | ddac | 3 | 0.5 | 3 | 0.6 |
-| spec | flow | 1 | 24.4 | 1 | 20.3 |
-| spec | logic | 1 | 2.2 | 1 | 2.4 |
-| spec | model | 3 | 64.6 | 3 | 29.4 |
-| spec | ramp_start | 1 | 11.0 | 1 | 12.6 |
-| spec | sine | 3 | 58.4 | 3 | 88.2 |
-| spec | startup | 3 | 1.6 | 3 | 2.1 |
-| fault comparator_pair_small | comparator | 0 | 0.0 | 3 | 2.1 |
-| fault comparator_pair_small | model | 3 | 32.2 | 0 | 0.0 |
-| fault driver_pmos_weak | cmpdac | 3 | 14.2 | 3 | 9.2 |
-| fault fault_logic | logic | 1 | 1.6 | 1 | 1.8 |
-| all | | 43 | 496.0 | 43 | 396.4 |
+| 0233db5 | | 466 (user) | 100% | 496 (wall of each run) | |
+| 424a27a | 76.7 | 411 | 88% | 396.4 | 301.7 (76%) |
+| 05fa43e | 59.4 | | | 257 | 235 (91%) |
+| ea68500 | 40.2 | 202.6 | 43% | 190.8 | 124.8 (65%) |
 
-Run side by side on the idle machine, the two longest benches cost, in ngspice and model CPU:
-cal at tt 1313 s with commit 0233db5 and 1192 s with commit 2822e24 (91%, 15.77 against 14.29
-us simulated), and the model bench at tt 732 s and 479 s (65%), all schematic cells with the
-extracted array. The cmpdac deck took 265 s before and 178 s after, and the cdac deck 228 s
-and 192 s (Design failures, "Longer steps in the block decks"). The whole-circuit transient
-ran at 0.66 us of simulated time per ngspice CPU minute with a machine load of about 3 (sine
-bench at tt on commit 2822e24, 16.7 CPU minutes for 10.97 us) and at 0.48 us per CPU minute
-under CI's load (the same bench in the CI of commit 424a27a, 22.6 CPU minutes, and 29.5 with
-the model's three decks), so the same run costs about a third more when eight run at once.
+The figures of commit 0233db5 are its CI's user time and the summed wall time of its runs, which
+stood for their CPU because that CI printed no bench CPU; those of commit 05fa43e come from the
+benches' own CPU lines in the review's clean-clone run, whose CI total was not recorded. The
+whole-circuit benches are cal, sine, dc_codes and ramp_start. A CI of commit 2c279bb, the same
+circuit as ea68500 but for the controller's settling adders, was run while other simulations ran
+beside it and took 64.0 minutes and 344.7 CPU minutes: CPU figures compare only on a machine that
+holds nothing else.
 
-What was cut: the cmpdac, cdac and front-end decks take longer steps, the model and the
-co-simulated controller are compiled at -O2, dc_codes and the sine run only the three decks
+The sign-off's runs in the CI of commit ea68500, from each Python bench's own CPU line (its
+simulator and model runs included) and from wall time for the plain decks and the flow, written
+by `python3 doc/ci_cost.py build/signoff/ovecal` and summed by bench:
+
+| part | bench | runs | CPU min |
+|---|---|---|---|
+| spec | cal | 6 | 60.0 |
+| spec | sine | 3 | 34.8 |
+| spec | dc_codes | 3 | 24.5 |
+| spec | ramp_start | 1 | 5.5 |
+| spec | model | 3 | 14.3 |
+| spec | flow | 1 | 12.9 |
+| spec | cmpdac | 3 | 4.5 |
+| spec | cdac | 3 | 2.7 |
+| spec | ddac | 6 | 2.4 |
+| spec | comparator | 3 | 1.9 |
+| spec | bootsw | 3 | 1.8 |
+| spec | logic | 1 | 1.8 |
+| spec | startup | 3 | 1.5 |
+| fault comparator_pair_small_model | model | 3 | 14.4 |
+| fault driver_pmos_weak | cmpdac | 3 | 4.2 |
+| fault comparator_pair_small | comparator | 3 | 1.8 |
+| fault fault_logic | logic | 1 | 1.8 |
+| all | | 47 | 190.8 |
+
+The rest of the CI's CPU, about 12 minutes, builds the netlists, the extracted array, the model
+and the co-simulated controller (once for the project and once for each planted fault's copy)
+and runs the Python tests (0.5 minutes). The whole-circuit transient ran at 1.09 us of simulated
+time per ngspice CPU minute under the CI's load (sine bench at tt, 10.97 us in 10.0 minutes), and
+a cal run at tt took 10.4 ngspice CPU minutes for 14.29 us.
+
+The d-DAC of 56 MOSFETs that replaced the 32-tap string with its two 32:1 trees (263 MOSFETs)
+was measured side by side: the whole-circuit benches at tt of commit 05fa43e and of commit
+0a9e37f, which carries the new d-DAC, ran at the same time on one machine, under a load of about
+15, each with the schematic cells and the extracted array. Bench CPU minutes:
+
+| bench at tt | runs | commit 05fa43e | commit 0a9e37f | after/before |
+|---|---|---|---|---|
+| cal (nominal and three mismatch draws) | 4 | 132.3 | 79.6 | 60% |
+| sine | 1 | 35.9 | 21.7 | 60% |
+| dc_codes | 1 | 25.8 | 15.0 | 58% |
+| ramp_start | 1 | 19.0 | 11.6 | 61% |
+
+The codes of both were identical but for the MCT errors, which moved by one offset step (Design
+failures, "MCT errors moved by a step with the new d-DAC"). Under that load every figure is
+about 1.7 times its idle cost, so the ratio is the measure, not the minutes.
+
+What was cut before that: the cmpdac, cdac and front-end decks take longer steps, the model and
+the co-simulated controller are compiled at -O2, dc_codes and the sine run only the three decks
 that a noiseless nominal model instance needs, the cal bench's supply searches take a probe in
 every conversion (50 conversions at tt and 42 at the other corners, against 58 and 48), and
-the small input-pair fault runs the comparator bench instead of three model benches. The sine
-bench gained the model's three decks (about 4.5 CPU minutes a corner). A 1 ns step cap on the
-whole-circuit benches moved 12 of the 32 sine codes at ss_cold and was not taken (Design
-failures, "Whole-circuit step cap moved the sine codes at ss_cold"). The whole-circuit runs
-are 80% of what remains: 13 start-up calibrations of about 4.2 us each, and every time point
-evaluates about 570 MOSFETs, of which the d-DAC's two switch trees hold 248.
+the small input-pair fault runs the comparator bench instead of three model benches. A 1 ns
+step cap on the whole-circuit benches moved 12 of the 32 sine codes at ss_cold and was not taken
+(Design failures, "Whole-circuit step cap moved the sine codes at ss_cold"). The whole-circuit
+runs are still 65% of the sign-off: 13 start-up calibrations of 4.17 us each, 54 us of the
+143 us simulated.
 
 ## Set-up and use
 
