@@ -71,9 +71,8 @@ def schedule(vdd):
         conversions.append({"search": name, "actions": list(actions)})
 
     def change(actions):
-        # run the alters during a conversion that serves no search, then let one more settle
+        # run the alters during a conversion that serves no search; the next one probes
         convert(actions=actions)
-        convert()
 
     # nominal supply, one probe in every conversion
     searches["nominal"] = Search("nominal", -NOMINAL_CELLS, NOMINAL_CELLS, shifted=False)

@@ -11,6 +11,9 @@ from ovecal import records
 from wholechip import FRAME
 
 FRACTIONS = (-0.9, -0.54, -0.18, 0.18, 0.54, 0.9)
+# One conversion a level: the input steps half a frame before the conversion samples it, as it
+# moves between a sine's samples, and each level's only code is the one judged.
+FRAMES = 1
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
 PROBES = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
 
@@ -21,8 +24,8 @@ def main():
     vdd, vref = corner.vdd, corner.vref
     print(f"netlist weights in W0: {numpy.round(bit_weights / bit_weights[0], 3).tolist()}", flush=True)
 
-    # place each level over two frames, starting before the first conversion
-    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, FIRST_CONVERSION)
+    # place each level for one frame, starting before the first conversion
+    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, FIRST_CONVERSION, frames=FRAMES)
     stimulus = wholechip.supplies(vdd, vref) + wholechip.inputs(plus, minus) + wholechip.instance()
     saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
     control = f"""
@@ -34,7 +37,7 @@ wrdata dc_codes.txt {saves}
 .endc
 """
     # run the model first, so that a failure there costs no transistor run
-    modelled = model.nominal_codes(run_folder, corner, levels, repeats=2, sampling_gain=True)
+    modelled = model.nominal_codes(run_folder, corner, levels, repeats=FRAMES, sampling_gain=True)
 
     wholechip.run("dc_codes", wholechip.deck("* ovecal dc_codes", stimulus, control, run_folder), run_folder)
     print(f"simulated {stop * 1e6:.2f} us in {wholechip.spent['dc_codes']:.1f} CPU minutes", flush=True)
@@ -42,14 +45,14 @@ wrdata dc_codes.txt {saves}
     names = ["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE
     time, values = wholechip.read_columns(run_folder / "dc_codes.txt", names)
     found = wholechip.conversions(time, values, vdd, first_after=FIRST_CONVERSION - FRAME)
-    if len(found) < 2 * len(levels):
-        raise wholechip.BenchError(f"only {len(found)} conversions finished, {2 * len(levels)} expected")
+    if len(found) < FRAMES * len(levels):
+        raise wholechip.BenchError(f"only {len(found)} conversions finished, {FRAMES * len(levels)} expected")
     scale, _ = wholechip.volts_per_weight(time, values, found[0], bit_weights, vref)
 
-    # take the second conversion of each level; the netlist-weighted code is a diagnostic
+    # take the last conversion of each level; the netlist-weighted code is a diagnostic
     errors, netlist_errors = [], []
     for n, level in enumerate(levels):
-        conversion = found[2 * n + 1]
+        conversion = found[FRAMES * n + FRAMES - 1]
         ideal = wholechip.ideal_code(level, scale, total)
         raw = numpy.array(conversion["raw"], dtype=float)
         weighted = (float(numpy.dot(raw, bit_weights)) - sum(bit_weights[i] for i in wholechip.SAMPLE_BITS)
@@ -61,7 +64,7 @@ wrdata dc_codes.txt {saves}
               f"controller {conversion['code']:5d}", flush=True)
 
     # compare the model with the controller on transistors
-    transistor = [found[2 * n + 1]["code"] for n in range(len(levels))]
+    transistor = [found[FRAMES * n + FRAMES - 1]["code"] for n in range(len(levels))]
     for level, ours, theirs in zip(levels, modelled, transistor):
         print(f"input {level * 1e3:8.2f} mV: model {ours:5d}, controller on transistors {theirs:5d}", flush=True)
 

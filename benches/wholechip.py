@@ -311,8 +311,8 @@ rinn inn_source vinn 100
 """
 
 
-def dc_levels(fractions, total, vref, first):
-    """Differential levels at fractions of half scale, each held for two frames from half a frame before first.
+def dc_levels(fractions, total, vref, first, frames=2):
+    """Differential levels at fractions of half scale, each held for frames frames from half a frame before first.
 
     Returns the levels in volts, the two sides' PWL sources and the time at which the last
     conversion has finished.
@@ -321,11 +321,11 @@ def dc_levels(fractions, total, vref, first):
     levels = [fraction * half_scale for fraction in fractions]
     points = [(0.0, 0.0)]
     for n, level in enumerate(levels):
-        start = first - FRAME / 2 + n * 2 * FRAME
+        start = first - FRAME / 2 + n * frames * FRAME
         points += [(start, points[-1][1]), (start + 1e-9, level / 2)]
     plus = " ".join(f"{t:.4e} {COMMON_MODE + v:.6f}" for t, v in points)
     minus = " ".join(f"{t:.4e} {COMMON_MODE - v:.6f}" for t, v in points)
-    return levels, f"pwl({plus})", f"pwl({minus})", first + (2 * len(levels) + 1) * FRAME
+    return levels, f"pwl({plus})", f"pwl({minus})", first + (frames * len(levels) + 1) * FRAME
 
 
 def ideal_code(level, volts_per_weight, total):

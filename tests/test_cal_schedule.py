@@ -76,17 +76,17 @@ def expression(text):
 def test_conversion_count(corner):
     conversions, searches = cal.schedule(CORNERS[corner])
     print(f"{corner}: {len(conversions)} conversions, {len(searches)} searches")
-    assert len(conversions) == (50 if corner == "tt" else 42)
+    assert len(conversions) == (47 if corner == "tt" else 40)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_no_idle_between_probes(corner):
     conversions, _ = cal.schedule(CORNERS[corner])
     assert conversions[0]["search"] and conversions[-1]["search"]
-    # every conversion that serves no search runs alters or is the one after them
+    # every conversion that serves no search runs alters
     for n, conversion in enumerate(conversions):
         if not conversion["search"]:
-            assert conversion["actions"] or conversions[n - 1]["actions"], f"conversion {n} idles"
+            assert conversion["actions"], f"conversion {n} idles"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -95,8 +95,8 @@ def test_alters_in_free_conversions(corner):
     for n, conversion in enumerate(conversions):
         if conversion["actions"]:
             print(f"{corner}: conversion {n} runs {conversion['actions']}")
-            assert not conversion["search"] and not conversions[n + 1]["search"]
-            assert conversions[n - 1]["search"], "two changes share a settling conversion"
+            assert not conversion["search"] and conversions[n + 1]["search"]
+            assert conversions[n - 1]["search"], "two changes run back to back"
 
 
 @pytest.mark.parametrize("corner", CORNERS)

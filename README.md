@@ -144,15 +144,20 @@ The codes of both were identical but for the MCT errors, which moved by one offs
 failures, "MCT errors moved by a step with the new d-DAC"). Under that load every figure is
 about 1.7 times its idle cost, so the ratio is the measure, not the minutes.
 
-What was cut before that: the cmpdac, cdac and front-end decks take longer steps, the model and
-the co-simulated controller are compiled at -O2, dc_codes and the sine run only the three decks
-that a noiseless nominal model instance needs, the cal bench's supply searches take a probe in
-every conversion (50 conversions at tt and 42 at the other corners, against 58 and 48), and
-the small input-pair fault runs the comparator bench instead of three model benches. A 1 ns
-step cap on the whole-circuit benches moved 12 of the 32 sine codes at ss_cold and was not taken
-(Design failures, "Whole-circuit step cap moved the sine codes at ss_cold"). The whole-circuit
-runs are still 65% of the sign-off: 13 start-up calibrations of 4.17 us each, 54 us of the
-143 us simulated.
+What was cut up to commit ea68500: the cmpdac, cdac and front-end decks take longer steps, the
+model and the co-simulated controller are compiled at -O2, dc_codes and the sine run only the
+three decks that a noiseless nominal model instance needs, the cal bench's supply searches take
+a probe in every conversion (50 conversions at tt and 42 at the other corners, against 58 and
+48), the small input-pair fault runs the comparator bench instead of three model benches, and
+the d-DAC has 56 MOSFETs. A 1 ns step cap on the whole-circuit benches moved 12 of the 32 sine
+codes at ss_cold and was not taken (Design failures, "Whole-circuit step cap moved the sine
+codes at ss_cold"). After it, the cal bench's changes of supply and ripple take no settling
+conversion (47 conversions at tt and 40 at the other corners) and dc_codes converts each level
+once (5.57 us in place of 6.77), with the same figures at tt and ss_cold but one dc code that
+moved to its ideal value; a cheaper threshold deck moved a model code and was not taken (Design
+failures, "Sign-off CPU above 40% of commit 0233db5's after the compact d-DAC"). The
+whole-circuit runs are still about two thirds of the sign-off: 13 start-up calibrations of
+4.17 us each, 54 us of the 136 us simulated.
 
 ## Set-up and use
 

@@ -732,3 +732,23 @@ carry, and picks the upper result by the lower quarter's carry. The flow run on 
 +0.091 ns, hold +0.097 ns and a comparator-clock margin of +0.046 ns (clk_cmp 0.446 ns after the
 registers' clock at the slow corner); the gate's clock kept its buf_1, and the budget is unchanged.
 The logic bench gave 0 failures and its 5 listed misses.
+
+## Sign-off CPU above 40% of commit 0233db5's after the compact d-DAC
+The clean-clone CI of commit ea68500 took 202.6 CPU minutes on 8 cores, 43% of commit 0233db5's
+466, against the 40% aimed at (README, "CI cost"). Three further cuts were tried, each run with
+`signoff sim` at tt and ss_cold on schematic cells with the extracted array and compared with
+that CI's runs.
+
+| attempt | change | figures at tt and ss_cold | CPU | taken |
+|---|---|---|---|---|
+| 5a | cal: no settling conversion after a change of supply or ripple; the alters run in a conversion that serves no search, and the next one probes | mct_error_w0 0.0882 and 0.0587, step_lsb and ripple_lsb 0 and 0, every search on the same final cell; draw tt_sample_1: 0.0156, 0.1247 and 0.1247; all as in the CI | 47 conversions after calibration at tt (13.69 us) and 40 at the other corners (12.29 us), against 50 and 42 | yes |
+| 5b | dc_codes: one conversion a level, the level stepping half a frame before its sample, in place of two with the second judged | error_lsb 1 and 0, model_lsb 0 and 0 (1 and 0 in the CI); at tt the code of +167.85 mV is 603, its ideal value, where the second conversion of two read 604; ss_cold's six codes unchanged | 5.57 us simulated against 6.77 | yes |
+| 5c | cmpdac.sp at reltol=1e-4 in place of 1e-5 | thresholds within 3 uV of the 1e-5 run, which a 1e-6 run matched to 0.01 uV; swing 0.00905 against 0.00494 W0 at tt and 0.0635 against 0.0618 at ss_cold, within a tenth of the row's margin; sine rows unchanged; model sndr_db 59.101 and 59.202 (59.109 and 59.209), inl_lsb 0.801 and 0.793; but dc_codes' nominal model instance moved the code of +503.54 mV from 787 to 786, so model_lsb read 1 at tt against 0 | 56 s against 102 s for the deck at tt, which runs 18 times in the sign-off | no |
+
+The deck of 5c feeds the model's nominal instance, whose codes sit on rounding edges that 3 uV of
+threshold moves, so a cheaper threshold deck moves a model row; it stays at 1e-5. The one-frame
+levels of 5b make the DC row judge the first conversion after a step of up to 0.36 of full
+scale, as a sine's samples are. At tt one code moved by one, to its ideal value: a level on a
+rounding edge feels the sample before it, which the repeated level had kept the same. Attempts 5a and 5b save about 0.6 us of each cal run and 1.2 us of each
+dc_codes run, about 6 CPU minutes of the sign-off's 190.8, which leaves it near 41% of commit
+0233db5's CPU; the whole-circuit runs' 13 start-up calibrations (54 us) remain the largest part.
