@@ -752,3 +752,26 @@ scale, as a sine's samples are. At tt one code moved by one, to its ideal value:
 rounding edge feels the sample before it, which the repeated level had kept the same. Attempts 5a and 5b save about 0.6 us of each cal run and 1.2 us of each
 dc_codes run, about 6 CPU minutes of the sign-off's 190.8, which leaves it near 41% of commit
 0233db5's CPU; the whole-circuit runs' 13 start-up calibrations (54 us) remain the largest part.
+
+## Equal series resistors in the driver legs did not balance the threshold
+The comparator's threshold on the DAC moves with the top bits' pattern by 0.192 W0 at sf and by
+0.101 W0 with the other sign at fs (cmpdac deck at 1.8 V and 27 C on the cells of commit c01bf82,
+schematic cells with the extracted array, run outside the sign-off), against 0.0049 at tt. The
+P and N sides' bottom plates of a top bit sit on opposite rails, one through its LVT PMOS to
+vref and the other through its LVT NMOS to vss, so a common-mode kick returns through unlike
+devices. A resistor in series with each driver leg, equal in both legs and scaled by the bit
+(ideal resistors, 15 and 60 ohm at bit 11), was tried as the matched part:
+
+| series resistance at bit 11 | swing at sf | swing at fs |
+|---|---|---|
+| none | 0.192 W0 | 0.101 W0 |
+| 15 ohm | 0.164 W0 | 0.138 W0 |
+| 60 ohm | 0.086 W0 | 0.218 W0 |
+
+The resistors shift the balance the same way at both skewed corners instead of removing its
+process dependence, and the swing does not follow the legs' DC resistance: bit 11's PMOS and
+NMOS read 53.7 and 84.2 ohm at tt, 67.0 and 74.8 at sf and 46.7 and 97.4 at fs (operating point
+at 10 mV across each leg), where the nearly equal pair at sf gives the largest swing. Sixty ohm
+would also double bit 11's settling time constant, where the cdac row's margin allows about 1.3
+times. The kick has to be cut at the comparator, or returned through parts that do not follow
+the N to P skew; the circuit is unchanged, and the fault stays open in signoff/pending.
