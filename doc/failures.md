@@ -753,7 +753,7 @@ rounding edge feels the sample before it, which the repeated level had kept the 
 dc_codes run, about 6 CPU minutes of the sign-off's 190.8, which leaves it near 41% of commit
 0233db5's CPU; the whole-circuit runs' 13 start-up calibrations (54 us) remain the largest part.
 
-## Equal series resistors in the driver legs did not balance the threshold
+## Threshold balance tried with matched leg resistors and a kick cancel
 The comparator's threshold on the DAC moves with the top bits' pattern by 0.192 W0 at sf and by
 0.101 W0 with the other sign at fs (cmpdac deck at 1.8 V and 27 C on the cells of commit c01bf82,
 schematic cells with the extracted array, run outside the sign-off), against 0.0049 at tt. The
@@ -773,5 +773,12 @@ process dependence, and the swing does not follow the legs' DC resistance: bit 1
 NMOS read 53.7 and 84.2 ohm at tt, 67.0 and 74.8 at sf and 46.7 and 97.4 at fs (operating point
 at 10 mV across each leg), where the nearly equal pair at sf gives the largest swing. Sixty ohm
 would also double bit 11's settling time constant, where the cdac row's margin allows about 1.3
-times. The kick has to be cut at the comparator, or returned through parts that do not follow
-the N to P skew; the circuit is unchanged, and the fault stays open in signoff/pending.
+times. A common-mode kick cancelled at the comparator was tried next: an ideal capacitor from the
+comparator's clock to each top plate, whose rising edge opposes the falling integration nodes
+behind the input pair's gate-drain overlap. At 3 fF the swing read 0.126 W0 at sf and 0.116 at
+fs, at 6 fF 0.071 and 0.122: again the sf side improves and the fs side does not. The part that
+follows the skew is therefore not the common-mode kick through unequal legs alone; the next
+candidates are the return through vref's source impedance, which only the P-side legs of a set
+bit see, and the drivers' gate nodes, which the kick reaches through each leg's overlap
+capacitance and which two pre-inverters on different rails hold. The circuit is unchanged, and
+the fault stays open in signoff/pending.
