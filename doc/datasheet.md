@@ -39,9 +39,17 @@ raw decisions, the calibrated code and a done pulse.
 | input common mode | | 0.9 | | V |
 | differential full scale | | 1.87 | | Vpp |
 | source impedance of each input | | 100 | | ohm |
+| source impedance of vref | | 10 | | ohm |
 
 The full scale follows from top-plate sampling on the 1.0 V reference and is about 1.87 Vpp.
 A larger input reads 0 or 1023.
+
+Every bench drives vref through 10 ohm. The comparator's threshold on the DAC depends on that
+impedance: with an ideal reference the threshold moved by 0.114 W0 between the top bits clear
+and set at tt, against 0.0049 W0 through 10 ohm, above the 0.1 W0 that the project's row allows
+(cmpdac deck on the cells of commit c01bf82, run outside the sign-off; Design failures,
+"Threshold balance tried with matched leg resistors and a kick cancel"). Until the threshold
+balance is mended, use a reference of about 10 ohm.
 
 ## Starting the converter
 

@@ -780,5 +780,9 @@ fs, at 6 fF 0.071 and 0.122: again the sf side improves and the fs side does not
 follows the skew is therefore not the common-mode kick through unequal legs alone; the next
 candidates are the return through vref's source impedance, which only the P-side legs of a set
 bit see, and the drivers' gate nodes, which the kick reaches through each leg's overlap
-capacitance and which two pre-inverters on different rails hold. The circuit is unchanged, and
-the fault stays open in signoff/pending.
+capacitance and which two pre-inverters on different rails hold. With vref's
+source impedance cut from the benches' 10 ohm to 0.01 ohm the swing read 0.039 W0 at sf, 0.192
+at fs and 0.114 at tt, against 0.0049 at tt through 10 ohm: the balance at tt rests on the
+reference's source impedance, which the specification does not set, and the P-side return
+through vref is one of the parts that follow the skew. The datasheet now states the 10 ohm.
+The circuit is unchanged, and the fault stays open in signoff/pending.
