@@ -232,8 +232,12 @@ stand in signoff/pending.
        an LVT NMOS to vss, so it follows the N/P skew: cmpdac's swing is 0.0074 W0 at tt and
        0.064 at ss_cold, but 0.195 W0 at sf and 0.099 at fs (1.8 V, 27 C). No row checks it
        with mismatch.
-     - Open. Matched return impedances in both driver legs, or a smaller kick, with a swing
-       row under mismatch, are the drawn core's work.
+     - Open. Equal series resistors in both driver legs and a capacitor from the comparator's
+       clock to each top plate each moved the swing the same way at sf and fs, and with an
+       ideal reference the swing read 0.114 W0 at tt: the balance rests on vref's 10 ohm
+       source impedance, which the datasheet now states (Design failures, "Threshold balance
+       tried with matched leg resistors and a kick cancel"). The fix and a swing row under
+       mismatch remain the drawn core's work.
      - comparator_threshold_swing at three corners; the mismatch row and the skewed corners
        are not built yet
    * - W2
