@@ -305,8 +305,12 @@ stand in signoff/pending.
        the co-simulated controller compiled at -O2), a noiseless nominal model instance that
        runs only the three decks it needs, supply searches with a probe in every conversion,
        and the input-pair fault on the comparator bench. The whole-circuit step cap was tried
-       and not taken, because it moved 12 of the 32 sine codes at ss_cold. The CPU aimed at
-       is not reached (README, "CI cost").
+       and not taken, because it moved 12 of the 32 sine codes at ss_cold. The d-DAC of 56
+       MOSFETs took about 40% off each whole-circuit bench, the cal bench's settling
+       conversions were dropped and dc_codes converts each level once. The clean-clone CI of
+       commit ea68500 took 40.2 minutes and 202.6 CPU minutes on 8 cores, 43% of commit
+       0233db5's, against the 40% aimed at; a 2-core run had not finished after 143 minutes on
+       a machine that had slowed (README, "CI cost").
      - README's CI times; budget_ci_time in signoff/pending
    * - X1
      - high
