@@ -97,7 +97,7 @@ circuit as ea68500 but for the controller's settling adders, was run while other
 beside it and took 64.0 minutes and 344.7 CPU minutes: CPU figures compare only on a machine that
 holds nothing else.
 
-The 2-core run of commit c01bf82, whose benches simulate less than those of commit ea68500 (cal 13.69 and 12.29 us, dc_codes 5.57 us), is not a measure of the commit alone: each bench took 1.2 to 2.2 times the CPU minutes that the same bench took in the 8-core CI of commit ea68500 (cal at tt 12.9 against 10.5, the third mismatch draw 21.5 against 9.6, dc_codes at tt 11.9 against 7.9, the model bench at tt 8.5 against 4.7, sine at tt 15.9 against 11.8), and the later runs took longer. During the run a fixed single-thread Python loop took 3.4 to 5.6 s of CPU on the free cores of the same machine, depending on the core and the minute: the virtual machine ran at well under the speed of the 8-core CI. From 09:17 to 09:45 up to four single-thread cmpdac runs of another investigation shared the other six cores. Its cal figures and the sine's at tt were those of the 8-core CI, dc_codes read error_lsb 1, 0 and 0 and model_lsb 0 at tt, ss_cold and ff_hot, its sine and ramp_start rows read as in the 8-core CI. A 2-core machine as fast as the one of the 8-core CI would need at least 101 minutes (202.6 CPU minutes over 2 cores).
+The 2-core run of commit c01bf82, whose benches simulate less than those of commit ea68500 (cal 13.69 and 12.29 us, dc_codes 5.57 us), is not a measure of the commit alone: each bench took 1.2 to 2.2 times the CPU minutes that the same bench took in the 8-core CI of commit ea68500 (cal at tt 12.9 against 10.5, the third mismatch draw 21.5 against 9.6, dc_codes at tt 11.9 against 7.9, the model bench at tt 8.5 against 4.7, sine at tt 15.9 against 11.8), and the later runs took longer. During the run a fixed single-thread Python loop took 3.4 to 5.6 s of CPU on the free cores of the same machine, depending on the core and the minute; no such loop was timed during the 8-core CI, so the slowdown is read from the benches' CPU alone. From 09:17 to 09:45 up to four single-thread cmpdac runs of another investigation shared the other six cores. Its cal, sine and ramp_start figures were those of the 8-core CI, and dc_codes read error_lsb 1, 0 and 0 and model_lsb 0 at tt, ss_cold and ff_hot. A 2-core machine as fast as the one of the 8-core CI would need at least 101 minutes (202.6 CPU minutes over 2 cores).
 
 The sign-off's runs in the CI of commit ea68500, from each Python bench's own CPU line (its
 simulator and model runs included) and from wall time for the plain decks and the flow, written
