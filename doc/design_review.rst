@@ -309,8 +309,8 @@ stand in signoff/pending.
        MOSFETs took about 40% off each whole-circuit bench, the cal bench's settling
        conversions were dropped and dc_codes converts each level once. The clean-clone CI of
        commit ea68500 took 40.2 minutes and 202.6 CPU minutes on 8 cores, 43% of commit
-       0233db5's, against the 40% aimed at; a 2-core run took 149 minutes for its spec runs
-       alone on a machine that had slowed (README, "CI cost").
+       0233db5's, against the 40% aimed at; a 2-core run ended green after 176.9 minutes
+       on a machine that had slowed (README, "CI cost").
      - README's CI times; budget_ci_time in signoff/pending
    * - X1
      - high

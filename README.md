@@ -41,7 +41,7 @@ CI on a clean clone of commit ea68500 (`bash .ci/run` with an empty HOME, 8 core
 EPYC virtual machine, nothing else running) took 40.2 minutes and 202.6 CPU minutes (12,087 s
 user and 67 s system). Its sign-off of signoff/ovecal_cdac_array.toml ended SIGNOFF PASS and
 that of signoff/ovecal.toml SIGNOFF OPEN, with only the pending rows sine_code_error and
-sine_model_unrounded failing. A clean-clone run of commit c01bf82 on 2 cores (`taskset -c 0,1 bash .ci/run` with an empty HOME) started at 09:05; its sign-off of signoff/ovecal.toml finished its spec runs after 149 minutes (SIGNOFF OPEN's spec part: 41 of 43 rows, the two misses the pending ones above), so with the planted faults still to run at 11:45 it was past CI's limit; see "CI cost".
+sine_model_unrounded failing. A clean-clone run of commit c01bf82 on 2 cores (`taskset -c 0,1 bash .ci/run` with an empty HOME) started at 09:05; its sign-off of signoff/ovecal.toml finished its spec runs after 149 minutes (SIGNOFF OPEN's spec part: 41 of 43 rows, the two misses the pending ones above), and the whole run ended green (exit 0, SIGNOFF OPEN, 4 of 4 planted faults caught) after 176.9 minutes and 324.0 CPU minutes (19,346 s user and 94 s system), past CI's limit; see "CI cost".
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
