@@ -25,12 +25,16 @@ INSTANCES = 200
 SINE_COUNT = 1024
 SINE_CYCLES = 481
 LEVEL_DBFS = -0.5
+# the specification's input: a 2 Vpp differential sine, here at 509 cycles in 1024 samples
+RATED_COUNT = 1024
+RATED_CYCLES = 509
+RATED_AMPLITUDE = 1.0
 RAMP_OVERDRIVE = 1.02
 RAMP_COUNT = 20480
 CAL_INPUT = 0.4
 COMMON_MODE = 0.9
 NOMINAL_VDD = 1.8
-FORMAT = 4
+FORMAT = 5
 SEED = 1
 SENTINEL = 7531
 OFFSET_SHIFT = 0.01
@@ -485,10 +489,10 @@ def threshold_line(run_folder):
     return figures["threshold_clear_mv"] * 1e-3, figures["threshold_set_mv"] * 1e-3
 
 
-def front_end(run_folder, vdd, vref, full_scale, sine=True):
+def front_end(run_folder, vdd, vref, sine=True):
     """Bit 11's step in volts and the sampled sine's error from a short run of the analog core.
 
-    The run samples a near-Nyquist sine at -0.5 dBFS onto the extracted array with the
+    The run samples the rated 2 Vpp near-Nyquist sine onto the extracted array with the
     bits at the sampling pattern. A fit of a sine, its quadrature and an offset to the held
     samples removes gain, delay and offset, and what remains is the front end's distortion
     and settling. Quantization, bit settling and the comparator are not in it. Without the
@@ -496,8 +500,8 @@ def front_end(run_folder, vdd, vref, full_scale, sine=True):
     """
     period = wholechip.PERIOD
     frame = FRONT_END_CLOCKS * period
-    frequency = SINE_CYCLES / SINE_COUNT / wholechip.FRAME
-    amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale / 2
+    frequency = RATED_CYCLES / RATED_COUNT / wholechip.FRAME
+    amplitude = RATED_AMPLITUDE
     first = 2
     stop = (first + FRONT_END_SAMPLES) * frame if sine else first * frame
     step = frame + 4 * period
@@ -567,9 +571,8 @@ def run_blocks(run_folder, vdd, vref, capacitors):
         offset, supply = comparator_offset(run_folder, vdd)
     with cpu_of("comparator-on-DAC deck"):
         clear, set_ = threshold_line(run_folder)
-    guess = nominal_volts(capacitors, vref, 0.0)
     with cpu_of("front-end deck"):
-        bit11, error, amplitude = front_end(run_folder, vdd, vref, guess.sum() - 32 * guess[0])
+        bit11, error, amplitude = front_end(run_folder, vdd, vref)
     device = device_load(capacitors, vref, bit11)
     print(f"comparator offset sigma {offset * 1e3:.3f} mV (kit mismatch parameters), "
           f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
@@ -635,16 +638,15 @@ def nominal_instance(run_folder, corner, sampling_gain=False):
         clear, set_ = threshold_line(run_folder)
     with cpu_of("supply searches"):
         supply = supply_sensitivity(run_folder, corner.vdd)
-    guess = nominal_volts(capacitors, corner.vref, 0.0)
     with cpu_of("front-end deck" if sampling_gain else "bit 11 step"):
-        bit11, _, fitted = front_end(run_folder, corner.vdd, corner.vref, guess.sum() - 32 * guess[0], sine=sampling_gain)
+        bit11, _, fitted = front_end(run_folder, corner.vdd, corner.vref, sine=sampling_gain)
     device = device_load(capacitors, corner.vref, bit11)
     print(f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
 
     # the gain that the front-end deck's held sine shows
     gain = 1.0
     if sampling_gain:
-        gain = fitted / (10 ** (LEVEL_DBFS / 20) * (guess.sum() - 32 * guess[0]) / 2)
+        gain = fitted / RATED_AMPLITUDE
         print(f"front end's sampling gain {gain:.6f}", flush=True)
 
     volts = nominal_volts(capacitors, corner.vref, device)
@@ -673,10 +675,11 @@ def write_parameters(path, groups, blocks, corner, vref, vdd, kelvin, full_scale
     offset_sigma = blocks.offset_sigma if mismatch_draws else 0.0
     area_cap = netlist.MIM_CORNERS[corner][0]
     amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale / 2
-    sine_count, ramp_count = (SINE_COUNT, RAMP_COUNT) if not levels else (0, 0)
+    sine_count, rated_count, ramp_count = (SINE_COUNT, RATED_COUNT, RAMP_COUNT) if not levels else (0, 0, 0)
     header = [FORMAT, instances, wholechip.PERIOD * 1e12, vref, vdd, NOMINAL_VDD, kelvin, COMMON_MODE, blocks.noise,
               blocks.supply_sensitivity, 0.0, 0.0, blocks.threshold_clear, blocks.threshold_set - blocks.threshold_clear,
-              cal_input * full_scale / 2, sine_count, amplitude, SINE_CYCLES, 0.1, ramp_count,
+              cal_input * full_scale / 2, sine_count, amplitude, SINE_CYCLES, 0.1,
+              rated_count, RATED_AMPLITUDE, RATED_CYCLES, ramp_count,
               -RAMP_OVERDRIVE * full_scale / 2, RAMP_OVERDRIVE * full_scale / 2, len(levels), *map(float, levels), SENTINEL]
     lines = [" ".join(f"{value:.9e}" if isinstance(value, float) else str(value) for value in header)]
     for index in range(instances):
@@ -819,8 +822,9 @@ def evaluate(records_folder, index):
     frames, stored = read_calibration(f"{prefix}_cal.txt")
     codes = numpy.array(records.read_codes(pathlib.Path(f"{prefix}_codes.txt")))
     raw = records.read_raw(pathlib.Path(f"{prefix}_raw.txt"))
-    if len(codes) != SINE_COUNT + RAMP_COUNT or len(raw) != len(codes):
-        raise RecordError(f"instance {index}: {len(codes)} codes and {len(raw)} raw codes, {SINE_COUNT + RAMP_COUNT} expected")
+    count = SINE_COUNT + RATED_COUNT + RAMP_COUNT
+    if len(codes) != count or len(raw) != len(codes):
+        raise RecordError(f"instance {index}: {len(codes)} codes and {len(raw)} raw codes, {count} expected")
 
     # check the records against the controller's own arithmetic
     offset, weight, fault, scale, outside = calibrate(frames)
@@ -836,11 +840,12 @@ def evaluate(records_folder, index):
 
     # measure
     sndr = spectrum.sndr_db(codes[:SINE_COUNT], signal_bin=SINE_CYCLES)
-    _, inl = linearity.histogram_dnl_inl(codes[SINE_COUNT:])
+    sndr_rated = spectrum.sndr_db(codes[SINE_COUNT:SINE_COUNT + RATED_COUNT], signal_bin=RATED_CYCLES)
+    _, inl = linearity.histogram_dnl_inl(codes[SINE_COUNT + RATED_COUNT:])
     inl_peak, _ = linearity.peak(inl)
     offset, weight, _, scale, _ = calibrate(frames, nominal_lsb=True)
     sndr_nominal = spectrum.sndr_db(codes_of(raw[:SINE_COUNT], offset, weight, scale), signal_bin=SINE_CYCLES)
-    return (sndr, inl_peak, fault, sndr_nominal), outside
+    return (sndr, inl_peak, fault, sndr_nominal, sndr_rated), outside
 
 
 def main():
@@ -871,7 +876,7 @@ def main():
 
     # evaluate every instance
     evaluated = [evaluate(records_folder, index) for index in range(INSTANCES)]
-    sndr, inl, fault, sndr_nominal = numpy.array([figures for figures, _ in evaluated], dtype=float).T
+    sndr, inl, fault, sndr_nominal, sndr_rated = numpy.array([figures for figures, _ in evaluated], dtype=float).T
     kept = numpy.bincount([bit for _, outside in evaluated for bit in outside], minlength=12)
     print("instances whose MCT search left its range, by bit (nominal weight kept): "
           + ", ".join(f"bit {bit} in {count}" for bit, count in enumerate(kept) if count) if kept.any()
@@ -883,16 +888,20 @@ def main():
     # add the transistor front end's distortion and settling to every instance
     total = spectrum.with_added_error(sndr, blocks.sine_amplitude, blocks.sine_error)
     total_nominal = spectrum.with_added_error(sndr_nominal, blocks.sine_amplitude, blocks.sine_error)
+    total_rated = spectrum.with_added_error(sndr_rated, blocks.sine_amplitude, blocks.sine_error)
+    print(f"rated 2 Vpp input: SNDR {sndr_rated.min():.2f} to {sndr_rated.max():.2f} dB before the front end's error",
+          flush=True)
 
     # keep every instance's figures and instance 0's linearity for the datasheet's plots
     numpy.savetxt(run_folder / "instances.txt", numpy.column_stack([numpy.arange(INSTANCES), total, inl, fault]),
                   fmt=["%d", "%.4f", "%.4f", "%d"], header="instance sndr_db inl_lsb cal_fault")
     codes = numpy.array(records.read_codes(records_folder / "instance000_codes.txt"))
-    dnl0, inl0 = linearity.histogram_dnl_inl(codes[SINE_COUNT:])
+    dnl0, inl0 = linearity.histogram_dnl_inl(codes[SINE_COUNT + RATED_COUNT:])
     numpy.savetxt(run_folder / "linearity.txt", numpy.column_stack([numpy.arange(len(dnl0)), dnl0, inl0]),
                   fmt=["%d", "%.4f", "%.4f"], header="code dnl_lsb inl_lsb")
 
     print(f"sndr_db = {numpy.percentile(total, 5):.3f}")
+    print(f"sndr_2vpp_db = {numpy.percentile(total_rated, 5):.3f}")
     print(f"inl_lsb = {numpy.percentile(inl, 95):.3f}")
     print(f"cal_fault_rate = {fault.mean():.4f}")
     print(f"sndr_model_db = {numpy.percentile(sndr, 5):.3f}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sine: 32 coherent conversions of a near-Nyquist sine through the whole circuit, on the controller's codes."""
 
+import argparse
 import math
 import sys
 
@@ -16,6 +17,8 @@ from ovecal import records, spectrum
 SAMPLES = 32
 CYCLES = 15
 LEVEL_DBFS = -0.5
+# the specification's input, 2 Vpp differential, for the run with --rated
+RATED_AMPLITUDE = 1.0
 # A DC offset keeps the record's halves from mirroring: with 15 cycles in 32 samples x[n+16] = -x[n].
 DC_OFFSET_LSB = 0.25
 FIRST_CONVERSION = wholechip.FIRST_CONVERSION
@@ -24,18 +27,22 @@ PROBES = (["top_p", "top_n", "sample", "done"] + wholechip.RAW + wholechip.CODE 
           + ["cal_busy", "cal_fault"] + wholechip.NOMINAL)
 
 
-def tone(bench):
-    """Amplitude, DC offset and frequency of the differential input, and the full-scale estimate they take."""
+def tone(bench, rated=False):
+    """Amplitude, DC offset and frequency of the differential input, and the full-scale estimate they take.
+
+    The tone lies at -0.5 dBFS of the converter's own full scale, or with rated at the
+    specification's 2 Vpp.
+    """
     # amplitude from the netlist full scale; the fitted volts per weight refers it exactly
     estimate = 0.975 * bench.corner.vref
-    amplitude = 10 ** (LEVEL_DBFS / 20) * bench.total * estimate / 2
+    amplitude = RATED_AMPLITUDE if rated else 10 ** (LEVEL_DBFS / 20) * bench.total * estimate / 2
     dc_offset = DC_OFFSET_LSB * bench.total * estimate / 1023
     return amplitude, dc_offset, CYCLES / SAMPLES / FRAME, estimate
 
 
-def simulate(bench):
+def simulate(bench, rated=False):
     """Run the deck and return its stop time and CPU minutes."""
-    amplitude, dc_offset, frequency, _ = tone(bench)
+    amplitude, dc_offset, frequency, _ = tone(bench, rated)
     vdd, vref = bench.corner.vdd, bench.corner.vref
     stop = FIRST_CONVERSION + (SAMPLES + 2) * FRAME
     stimulus = wholechip.supplies(vdd, vref) + wholechip.inputs(
@@ -59,11 +66,15 @@ wrdata sine_supply.txt i(vavdd) i(vvref)
     return stop, minutes
 
 
-def analyse(bench, stop, minutes):
-    """Read the run's waveforms and print its figures."""
+def analyse(bench, stop, minutes, rated=False):
+    """Read the run's waveforms and print its figures.
+
+    The rated run prints the SNDR, the power and the diagnostics beside them, and leaves the
+    comparisons with the ideal codes and the model to the run at -0.5 dBFS.
+    """
     run_folder, bit_weights, total = bench.run_folder, bench.bit_weights, bench.total
     vdd, vref = bench.corner.vdd, bench.corner.vref
-    amplitude, dc_offset, frequency, estimate = tone(bench)
+    amplitude, dc_offset, frequency, estimate = tone(bench, rated)
 
     time, values = wholechip.read_columns(run_folder / "sine.txt", PROBES)
     found = wholechip.conversions(time, values, vdd, first_after=FIRST_CONVERSION - FRAME / 2)
@@ -89,6 +100,16 @@ def analyse(bench, stop, minutes):
     span = supply_time[window]
     energy = (vdd * numpy.trapezoid(-supply["avdd"][window], span) + vref * numpy.trapezoid(-supply["vref"][window], span))
     power = energy / (span[-1] - span[0])
+    if rated:
+        ours = [conversion["code"] for conversion in found]
+        print(f"controller codes: {ours}")
+        print(f"netlist-weighted codes: {codes}")
+        print(f"clipped codes: {sum(code in (0, 1023) for code in ours)} of {SAMPLES}")
+        print(f"netlist_sndr_db = {netlist_sndr:.2f}")
+        print(f"sim_rate_us_per_minute = {stop * 1e6 / minutes:.3f}")
+        print(f"sndr_db = {sndr:.2f}")
+        print(f"power_uw = {power * 1e6:.2f}")
+        return
 
     # codes against the ideal codes of the source where the top plates held it
     def source(instant):
@@ -172,9 +193,12 @@ def analyse(bench, stop, minutes):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rated", action="store_true", help="convert the specification's 2 Vpp input")
+    options = parser.parse_args()
     bench = wholechip.setup()
-    stop, minutes = simulate(bench)
-    analyse(bench, stop, minutes)
+    stop, minutes = simulate(bench, options.rated)
+    analyse(bench, stop, minutes, options.rated)
 
 
 if __name__ == "__main__":

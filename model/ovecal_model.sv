@@ -7,7 +7,7 @@ module ovecal_model #(
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int FORMAT = 4;
+  localparam int FORMAT = 5;
   localparam int MAX_LEVELS = 64;
   localparam int SENTINEL = 7531;
   localparam int MAX_UNITS = 24;
@@ -40,9 +40,10 @@ module ovecal_model #(
   real   noise, supply_sensitivity, ripple, ripple_hertz;
   real   threshold_clear, threshold_swing;
   real   cal_input;
-  int    sine_count, ramp_count, level_count;
+  int    sine_count, rated_count, ramp_count, level_count;
   real   levels [MAX_LEVELS];
   real   sine_amplitude, sine_cycles, sine_phase;
+  real   rated_amplitude, rated_cycles;
   real   ramp_start, ramp_stop;
   string records;
 
@@ -121,6 +122,9 @@ module ovecal_model #(
     sine_amplitude = number();
     sine_cycles = number();
     sine_phase = number();
+    rated_count = whole();
+    rated_amplitude = number();
+    rated_cycles = number();
     ramp_count = whole();
     ramp_start = number();
     ramp_stop = number();
@@ -193,16 +197,28 @@ module ovecal_model #(
     end
   endtask
 
+  function automatic int conversion_count();
+    return sine_count + rated_count + ramp_count + level_count;
+  endfunction
+
   // Track the input and sample it with kT/C noise
   int sample_index;
   logic converting;
 
+  // The sine at the converter's own scale comes first, then the sine of the rated input, the ramp
+  // and the DC levels.
   function automatic real stimulus(input int position);
-    if (position < sine_count)
-      return sine_amplitude * $sin(6.283185307179586 * sine_cycles * real'(position) / real'(sine_count) + sine_phase);
-    if (position < sine_count + ramp_count)
-      return ramp_start + (ramp_stop - ramp_start) * real'(position - sine_count) / real'(ramp_count - 1);
-    if (position < sine_count + ramp_count + level_count) return levels[position - sine_count - ramp_count];
+    int place = position;
+    if (place < sine_count)
+      return sine_amplitude * $sin(6.283185307179586 * sine_cycles * real'(place) / real'(sine_count) + sine_phase);
+    place -= sine_count;
+    if (place < rated_count)
+      return rated_amplitude * $sin(6.283185307179586 * rated_cycles * real'(place) / real'(rated_count) + sine_phase);
+    place -= rated_count;
+    if (place < ramp_count)
+      return ramp_start + (ramp_stop - ramp_start) * real'(place) / real'(ramp_count - 1);
+    place -= ramp_count;
+    if (place < level_count) return levels[place];
     return 0.0;
   endfunction
 
@@ -317,13 +333,13 @@ module ovecal_model #(
       // convert the sine and then the ramp
       converting = 1'b1;
       cycles = 0;
-      while (code_index < sine_count + ramp_count + level_count
-             && cycles < 40 * (sine_count + ramp_count + level_count) + 200) begin
+      while (code_index < conversion_count()
+             && cycles < 40 * conversion_count() + 200) begin
         @(posedge clk);
         cycles++;
       end
-      if (code_index != sine_count + ramp_count + level_count)
-        $fatal(1, "instance %0d: %0d of %0d codes", index, code_index, sine_count + ramp_count + level_count);
+      if (code_index != conversion_count())
+        $fatal(1, "instance %0d: %0d of %0d codes", index, code_index, conversion_count());
       $fwrite(calibration_record, "end\n");
       $fclose(calibration_record);
       $fclose(codes_record);

@@ -70,7 +70,7 @@ def run_one(binary, folder, monkeypatch, offset):
 # places code edges up to about 0.3 LSB from ideal.
 @pytest.mark.parametrize("offset", [0.0, 2e-3, -2e-3])
 def test_ideal_array_converts_cleanly(binary, tmp_path, monkeypatch, offset):
-    (sndr, inl, fault, sndr_nominal), outside, measured_offset = run_one(binary, tmp_path, monkeypatch, offset)
+    (sndr, inl, fault, sndr_nominal, _), outside, measured_offset = run_one(binary, tmp_path, monkeypatch, offset)
     print(f"offset {offset * 1e3:.1f} mV: SNDR {sndr:.2f} dB, INL {inl:.3f} LSB, offset read {measured_offset * 1e3:.3f} mV")
     assert not fault
     assert [bit for bit in outside if bit >= 2] == []

@@ -37,9 +37,9 @@ def test_nominal_instance_is_noiseless_and_undrawn(tmp_path, monkeypatch):
     assert float(header[6]) == 0.0
     assert float(header[8]) == 0.0
     assert float(header[9]) == blocks.supply_sensitivity
-    assert int(header[15]) == 0 and int(header[19]) == 0
-    assert int(header[22]) == 6
-    assert [float(value) for value in header[23:29]] == [-0.3, -0.3, 0.05, 0.05, 0.4, 0.4]
+    assert int(header[15]) == 0 and int(header[19]) == 0 and int(header[22]) == 0
+    assert int(header[25]) == 6
+    assert [float(value) for value in header[26:32]] == [-0.3, -0.3, 0.05, 0.05, 0.4, 0.4]
 
     # check the instance: no offset and the netlist's capacitors on both sides
     assert float(lines[1].split()[2]) == 0.0
