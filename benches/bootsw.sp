@@ -51,14 +51,17 @@ xhold_b hold_high_in hold_top_b hold_sample hold_sample_b aux 0 ovecal_bootsw
 xhold_load hold_top_a hold_top_b aux 0 dac_pair
 .ic v(hold_top_a)=1.5 v(hold_top_b)=0.3
 
-* both DAC sides at the sampling pattern (bits 11, 7 and 2 high), vref through 10 ohm
+* both DAC sides at the sampling pattern (bits 11 and 2 high), vref through 10 ohm
+* The drivers of bits 6 and 8 hold their bottom plates, a heavier load than their input switches,
+* which take the bottom plates along with the input in conversion.
 .subckt dac_pair top_p top_n vdd vss
 xbit_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 xbit_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 vref_src ref_src vss {vref}
 rref_src ref_src ref 10
-xdac top_p top_n vss vss low low high low low low low high low low low high
-+ low low high low low low low high low low low high ref vdd vss ovecal_cdac
+xdac top_p top_n vss vss low low high low low low low low low low low high
++ low low high low low low low low low low low high ref vdd vss
++ vss vss low high high low ovecal_cdac
 .ends
 
 * equalizer to the common mode, built of S_eq's devices

@@ -206,7 +206,7 @@ def main():
     run_folder, total = bench.run_folder, bench.total
     vdd, vref = bench.corner.vdd, bench.corner.vref
     cells_path = wholechip.setting("netlist")
-    lsb_volts = total * 0.975 * vref / 1023
+    lsb_volts = total * wholechip.REFERENCE_ESTIMATE * vref / 1023 / bench.input_gain()
     cell_volts = lsb_volts / CELLS_PER_LSB
 
     conversions, searches = schedule(vdd)
@@ -378,7 +378,9 @@ def report_supply(output, time, values, vdd, vref, drawn, searches, cell_volts):
     if not conversions_done:
         raise wholechip.BenchError("no conversion finished after calibration")
     scale, _ = wholechip.volts_per_weight(time, values, conversions_done[0], drawn["bits"], vref)
-    lsb = scale * (drawn["bits"].sum() - 32 * drawn["bits"][0]) / 1023
+    gain = wholechip.input_gain(drawn["bits"], scale, vref)
+    lsb = scale * (drawn["bits"].sum() - 32 * drawn["bits"][0]) / 1023 / gain
+    print(f"volts per weight {scale:.6g} on the top plates, which hold {gain:.5f} of the input", flush=True)
     for name, level in results.items():
         print(f"transition {name}: {level / lsb:+.4f} LSB", flush=True)
     low = results.get("low", results["nominal"])

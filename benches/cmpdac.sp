@@ -50,16 +50,20 @@ save v(xcore.top_p) v(xcore.top_n) v(cmp_b) v(avdd)
 * bisect both thresholds over 75 ns frames, one probe a frame
 * Frame k reads its decision 70 ns after it opens and sets the input that frame k + 1 samples. The
 * first two frames only start the bootstrapped switches and take the bit 0 step.
+* Bits 6 and 8 leave the sampled input for their drivers' levels, which shifts the top-plate
+* difference by about 86 mV either way with the pattern. Each search is centred where the first
+* two frames, sampled at zero input, put it, and each probe's top-plate difference 0.5 ns before
+* the comparator clock is kept, so the thresholds are read on the top plates themselves.
 let frame = 75e-9
+let share = 0.914
 let lo = vector(2)
 let hi = vector(2)
-let lo[0] = -4e-3
-let lo[1] = -4e-3
-let hi[0] = 4e-3
-let hi[1] = 4e-3
+let lo_top = vector(2)
+let hi_top = vector(2)
 let steps = 13
 let k = 1
 let tread = 70e-9
+let tplates = 55.75e-9
 stop when time = 145n
 tran 1n 2175n 0 3n
 let supply = v(avdd)[length(v(avdd)) - 1]
@@ -67,19 +71,32 @@ let half = 0.5*supply
 let difference = v(xcore.top_p) - v(xcore.top_n)
 meas tran before find difference at=124.9n
 meas tran after find difference at=131n
+meas tran clear_zero find difference at=55.75n
+meas tran set_zero find difference at=124.9n
 let w0 = abs(after - before)
 let w0_mv = 1e3*w0
 echo "w0_mv = $&w0_mv"
+let lo[0] = -clear_zero/share - 6e-3
+let hi[0] = -clear_zero/share + 6e-3
+let lo[1] = -set_zero/share - 6e-3
+let hi[1] = -set_zero/share + 6e-3
+let first_lo = lo
+let first_hi = hi
 repeat 27
   * decision of frame k, which sampled the probe of its pattern
   if k > 1
     let which = k - 2*floor(k/2)
     let decided = v(cmp_b)[length(v(cmp_b)) - 1]
     let probe = 0.5*(lo[which] + hi[which])
+    let tprobe = k*frame + tplates
+    let difference = v(xcore.top_p) - v(xcore.top_n)
+    meas tran plates find difference at=$&tprobe
     if decided > half
       let hi[which] = probe
+      let hi_top[which] = plates
     else
       let lo[which] = probe
+      let lo_top[which] = plates
     end
   end
 
@@ -97,15 +114,17 @@ repeat 27
   resume
 end
 
-* thresholds with the top bits clear (even frames) and set (odd frames)
-let clear = 0.5*(lo[0] + hi[0])
-let set = 0.5*(lo[1] + hi[1])
+* thresholds on the top plates with the top bits clear (even frames) and set (odd frames)
+let clear = 0.5*(lo_top[0] + hi_top[0])
+let set = 0.5*(lo_top[1] + hi_top[1])
 let clear_mv = 1e3*clear
 let set_mv = 1e3*set
 let resolution_uv = 1e6*(hi[0] - lo[0])
+let margin = 1e3*min(vecmin(lo - first_lo), vecmin(first_hi - hi))
 echo "threshold_clear_mv = $&clear_mv"
 echo "threshold_set_mv = $&set_mv"
-echo "search resolution $&resolution_uv uV"
+echo "search resolution $&resolution_uv uV at the input"
+echo "search_margin_mv = $&margin"
 let swing_w0 = abs(set - clear)/w0
 echo "swing_w0 = $&swing_w0"
 .endc

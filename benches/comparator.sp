@@ -1,6 +1,7 @@
 ovecal comparator block bench
 
-.param vcm=0.9
+* top plates at their common mode in conversion
+.param vcm=0.86
 
 * feed the supplies
 vdda avdd 0 {vdd}

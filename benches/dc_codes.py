@@ -7,7 +7,7 @@ import numpy
 
 import model
 import wholechip
-from ovecal import records
+from ovecal import codes, records
 from wholechip import FRAME
 
 FRACTIONS = (-0.9, -0.54, -0.18, 0.18, 0.54, 0.9)
@@ -25,7 +25,8 @@ def main():
     print(f"netlist weights in W0: {numpy.round(bit_weights / bit_weights[0], 3).tolist()}", flush=True)
 
     # place each level for one frame, starting before the first conversion
-    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, FIRST_CONVERSION, frames=FRAMES)
+    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, FIRST_CONVERSION, bench.input_gain(),
+                                                    frames=FRAMES)
     stimulus = wholechip.supplies(vdd, vref) + wholechip.inputs(plus, minus) + wholechip.instance()
     saves = " ".join(wholechip.probe(name) if name in ("top_p", "top_n", "sample") else f"v({name})" for name in PROBES)
     control = f"""
@@ -48,15 +49,16 @@ wrdata dc_codes.txt {saves}
     if len(found) < FRAMES * len(levels):
         raise wholechip.BenchError(f"only {len(found)} conversions finished, {FRAMES * len(levels)} expected")
     scale, _ = wholechip.volts_per_weight(time, values, found[0], bit_weights, vref)
+    gain = bench.input_gain(scale)
+    print(f"volts per weight {scale:.6g} on the top plates, which hold {gain:.5f} of the input", flush=True)
 
     # take the last conversion of each level; the netlist-weighted code is a diagnostic
     errors, netlist_errors = [], []
     for n, level in enumerate(levels):
         conversion = found[FRAMES * n + FRAMES - 1]
-        ideal = wholechip.ideal_code(level, scale, total)
+        ideal = wholechip.ideal_code(level, scale, total, gain)
         raw = numpy.array(conversion["raw"], dtype=float)
-        weighted = (float(numpy.dot(raw, bit_weights)) - sum(bit_weights[i] for i in wholechip.SAMPLE_BITS)
-                    + bit_weights[0] / 2)
+        weighted = float(numpy.dot(raw, bit_weights)) - codes.reference(bit_weights) + bit_weights[0] / 2
         code = min(max(round(511.5 + 1023.0 * weighted / total), 0), 1023)
         netlist_errors.append(code - ideal)
         errors.append(conversion["code"] - ideal)
@@ -69,6 +71,7 @@ wrdata dc_codes.txt {saves}
         print(f"input {level * 1e3:8.2f} mV: model {ours:5d}, controller on transistors {theirs:5d}", flush=True)
 
     print(f"volts_per_weight = {scale:.6g}")
+    print(f"input_gain = {gain:.5f}")
     print(f"netlist_error_lsb = {max(abs(e) for e in netlist_errors):.3f}")
     print(f"error_lsb = {max(abs(e) for e in errors):.3f}")
     print(f"model_lsb = {max(abs(ours - theirs) for ours, theirs in zip(modelled, transistor)):.3f}")

@@ -33,6 +33,10 @@ RAMP_OVERDRIVE = 1.02
 RAMP_COUNT = 20480
 CAL_INPUT = 0.4
 COMMON_MODE = 0.9
+# The comparator sees the top plates near 0.86 V in conversion: bits 6 and 8 take their bottom
+# plates from the input's 0.9 V to their drivers' levels, on average half of vref, which lowers the
+# plates by 35 mV, and the sampling switches leave about 5 mV of their channel charge.
+PLATE_COMMON_MODE = 0.86
 NOMINAL_VDD = 1.8
 FORMAT = 5
 SEED = 1
@@ -240,7 +244,7 @@ vlow low_d 0 dc 0
 vhigh high_d 0 dc {vdd}
 
 xcore avdd dvdd 0 vref vinp vinn sample_d seq_d low_d
-+ low_d low_d high_d low_d low_d low_d low_d high_d low_d low_d low_d b11_d
++ low_d low_d high_d low_d low_d low_d low_d low_d low_d low_d low_d b11_d
 + low_d low_d low_d low_d low_d low_d cmp_b ovecal_core
 cload_cmp cmp_b 0 5f
 
@@ -348,6 +352,11 @@ def dac_groups(cells_path, corner):
     return capacitors, groups
 
 
+def input_gain(volts, vref):
+    """The share of the input that the top plates hold once bits 6 and 8 leave it for their drivers."""
+    return 1.0 - sum(volts[bit] for bit in wholechip.TRACK_BITS) / (2.0 * vref)
+
+
 def nominal_volts(capacitors, vref, device):
     """Differential bit weights in volts, with the device load on the top plate."""
     loaded = list(capacitors) + [("device", "top", "vss", device)]
@@ -375,8 +384,8 @@ def noise_estimate(run_folder, vdd):
     """Comparator input noise in volts from a short .noise run at the corner."""
     text = NOISE_DECK.format(
         header=wholechip.setting("header"), cells=wholechip.setting("netlist"),
-        kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), vdd=vdd, common=COMMON_MODE,
-        plus=COMMON_MODE + 0.5e-3, minus=COMMON_MODE - 0.5e-3, hold=vdd - 0.25, half=vdd / 2, level=vdd - 0.5)
+        kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), vdd=vdd, common=PLATE_COMMON_MODE,
+        plus=PLATE_COMMON_MODE + 0.5e-3, minus=PLATE_COMMON_MODE - 0.5e-3, hold=vdd - 0.25, half=vdd / 2, level=vdd - 0.5)
     output = wholechip.run("noise", text, run_folder)
     integration = re.search(r"(?m)^integration ([0-9.eE+-]+) s", output)
     estimate = re.search(r"(?m)^noise estimate ([0-9.eE+-]+) uV", output)
@@ -406,7 +415,7 @@ def comparator_thresholds(run_folder, vdd, name, shifts=True):
     top = {port: f"gate_{port}" if port.startswith("shift_") else f"net_{port}" for port in ports}
     sources = "\n".join(f"v{device['name'].lower()} {top['shift_' + device['name'].lower()]} "
                         f"{top.get(device['gate'], device['gate'])} dc 0" for device in found)
-    common = dict(common=COMMON_MODE, half=vdd / 2)
+    common = dict(common=PLATE_COMMON_MODE, half=vdd / 2)
     searches = [SEARCH.format(source=f"v{names[0].lower()}", shift=0.0, **common)]
     if shifts:
         searches += [SEARCH.format(source=f"v{name.lower()}", shift=OFFSET_SHIFT, **common) for name in names]
@@ -416,7 +425,7 @@ def comparator_thresholds(run_folder, vdd, name, shifts=True):
                     + f"alter vdda dc = {vdd}\nalter vddc dc = {vdd}\n")
     text = OFFSET_DECK.format(
         header=wholechip.setting("header"), cells=wholechip.setting("netlist"),
-        kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), shifted=shifted, vdd=vdd, common=COMMON_MODE,
+        kit=wholechip.kit_cells(run_folder / "kit_cells.spice"), shifted=shifted, vdd=vdd, common=PLATE_COMMON_MODE,
         sources=sources, ports=" ".join(top[port] for port in ports), count=len(searches),
         searches="\n".join(searches))
     output = wholechip.run(name, text, run_folder)
@@ -478,12 +487,11 @@ def threshold_line(run_folder):
         *body, ""])
     output = wholechip.run("cmpdac", text, run_folder)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([0-9.eE+-]+)$", output)}
-    missing = {"w0_mv", "threshold_clear_mv", "threshold_set_mv", "swing_w0"} - set(figures)
+    missing = {"w0_mv", "threshold_clear_mv", "threshold_set_mv", "swing_w0", "search_margin_mv"} - set(figures)
     if missing:
         raise wholechip.BenchError(f"the comparator-on-DAC run printed no {sorted(missing)}")
-    for name in ("threshold_clear_mv", "threshold_set_mv"):
-        if abs(figures[name]) > 3.9:
-            raise wholechip.BenchError(f"{name} = {figures[name]} lies at the edge of the deck's search")
+    if figures["search_margin_mv"] < 0.1:
+        raise wholechip.BenchError(f"a threshold lies within {figures['search_margin_mv']} mV of the edge of the deck's search")
     print(f"comparator on the DAC: threshold {figures['threshold_clear_mv']:.3f} mV with the top bits clear, "
           f"{figures['threshold_set_mv']:.3f} mV with them set ({figures['swing_w0']:.3f} W0)", flush=True)
     return figures["threshold_clear_mv"] * 1e-3, figures["threshold_set_mv"] * 1e-3
@@ -604,13 +612,19 @@ class Nominal:
 
     @property
     def full_scale(self):
+        """The span of codes 0 to 1023 on the top plates."""
         return self.volts.sum() - 32 * self.volts[0]
 
+    @property
+    def input_gain(self):
+        return input_gain(self.volts, self.corner.vref)
+
     def convert(self, levels, repeats=1, name="nominal", quiet=False):
-        """Codes and raw decisions of the last of each level's conversions."""
+        """Codes and raw decisions of the last of each level's conversions, for levels at the input."""
         check_binary(SINGLE_BINARY)
         parameters = self.run_folder / f"{name}_parameters.txt"
-        count = nominal_parameters(parameters, self.groups, self.blocks, self.corner, self.full_scale, levels, repeats)
+        count = nominal_parameters(parameters, self.groups, self.blocks, self.corner, self.full_scale / self.input_gain,
+                                   levels, repeats)
         records_folder = self.run_folder / f"{name}_records"
         with contextlib.nullcontext() if quiet else cpu_of(f"{name} instance"):
             run_model(SINGLE_BINARY, parameters, records_folder, self.run_folder, 1, clock.time(), quiet)
@@ -643,13 +657,13 @@ def nominal_instance(run_folder, corner, sampling_gain=False):
     device = device_load(capacitors, corner.vref, bit11)
     print(f"top-plate device load {device * 1e15:.1f} fF (bit 11 step)", flush=True)
 
-    # the gain that the front-end deck's held sine shows
+    # the gain that the front-end deck's held sine shows beyond the tracking bits' share, which the model has
+    volts = nominal_volts(capacitors, corner.vref, device)
     gain = 1.0
     if sampling_gain:
-        gain = fitted / RATED_AMPLITUDE
-        print(f"front end's sampling gain {gain:.6f}", flush=True)
-
-    volts = nominal_volts(capacitors, corner.vref, device)
+        gain = fitted / RATED_AMPLITUDE / input_gain(volts, corner.vref)
+        print(f"front end's sampling gain {gain:.6f} beyond the tracking bits' share of "
+              f"{input_gain(volts, corner.vref):.5f}", flush=True)
     return Nominal(run_folder, corner, groups, Blocks(0.0, 0.0, supply, clear, set_, device), volts, gain)
 
 
@@ -812,7 +826,8 @@ def calibrate(frames, nominal_lsb=False, repeats=REPEATS):
 def codes_of(raw, offset, weight, scale):
     """The controller's calibrated codes of raw decision vectors (index = bit)."""
     decisions = numpy.asarray(raw, dtype=numpy.int64)
-    total = offset + (weight[0] >> 1) - (weight[11] + weight[7] + weight[2]) + decisions @ numpy.array(weight, dtype=numpy.int64)
+    base = offset + (weight[0] >> 1) - (weight[11] + weight[2] + ((weight[8] + weight[6]) >> 1))
+    total = base + decisions @ numpy.array(weight, dtype=numpy.int64)
     return numpy.clip(((total * scale) >> FRACTION) + 512, 0, 1023)
 
 
@@ -864,8 +879,10 @@ def main():
     # run the blocks at this corner
     blocks = run_blocks(run_folder, corner.vdd, corner.vref, capacitors)
     volts = nominal_volts(capacitors, corner.vref, blocks.device)
-    full_scale = volts.sum() - 32 * volts[0]
-    print(f"W0 {volts[0] * 1e3:.3f} mV, full scale {full_scale:.4f} V differential", flush=True)
+    gain = input_gain(volts, corner.vref)
+    full_scale = (volts.sum() - 32 * volts[0]) / gain
+    print(f"W0 {volts[0] * 1e3:.3f} mV on the top plates, which hold {gain:.5f} of the input; "
+          f"full scale {full_scale:.4f} V differential at the input", flush=True)
 
     # run the instances
     parameters = run_folder / "model_parameters.txt"

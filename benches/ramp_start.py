@@ -21,7 +21,7 @@ def main():
           f"first conversion near {first * 1e6:.2f} us", flush=True)
 
     # hold each level for two frames from half a frame before the first conversion
-    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, first)
+    levels, plus, minus, stop = wholechip.dc_levels(FRACTIONS, total, vref, first, bench.input_gain())
 
     # The controller's output bridges swing to the final supply during the ramp, because d_cosim
     # has no supply pin. The kit buffers behind them see only gate voltage, so nothing conducts.
@@ -60,7 +60,7 @@ wrdata ramp_start.txt {saves}
     errors = []
     for n, level in enumerate(levels):
         conversion = found[2 * n + 1]
-        ideal = wholechip.ideal_code(level, scale, total)
+        ideal = wholechip.ideal_code(level, scale, total, bench.input_gain(scale))
         errors.append(conversion["code"] - ideal)
         print(f"input {level * 1e3:8.2f} mV: ideal {ideal:5d}, controller {conversion['code']:5d}", flush=True)
 

@@ -12,7 +12,7 @@ import sine_errors
 import stored_weights
 import wholechip
 from wholechip import COMMON_MODE, FRAME
-from ovecal import records, spectrum
+from ovecal import codes, records, spectrum
 
 SAMPLES = 32
 CYCLES = 15
@@ -34,9 +34,10 @@ def tone(bench, rated=False):
     specification's 2 Vpp.
     """
     # amplitude from the netlist full scale; the fitted volts per weight refers it exactly
-    estimate = 0.975 * bench.corner.vref
-    amplitude = RATED_AMPLITUDE if rated else 10 ** (LEVEL_DBFS / 20) * bench.total * estimate / 2
-    dc_offset = DC_OFFSET_LSB * bench.total * estimate / 1023
+    estimate = wholechip.REFERENCE_ESTIMATE * bench.corner.vref
+    full_scale = bench.total * estimate / bench.input_gain()
+    amplitude = RATED_AMPLITUDE if rated else 10 ** (LEVEL_DBFS / 20) * full_scale / 2
+    dc_offset = DC_OFFSET_LSB * full_scale / 1023
     return amplitude, dc_offset, CYCLES / SAMPLES / FRAME, estimate
 
 
@@ -82,16 +83,18 @@ def analyse(bench, stop, minutes, rated=False):
         raise wholechip.BenchError(f"only {len(found)} conversions finished, {SAMPLES} expected")
     found = found[:SAMPLES]
     scale, _ = wholechip.volts_per_weight(time, values, found[0], bit_weights, vref)
-    level = 20 * math.log10(amplitude / (total * scale / 2))
-    print(f"volts per weight {scale:.6g} (estimate {estimate:.6g}), tone at {level:.2f} dBFS", flush=True)
+    input_gain = bench.input_gain(scale)
+    level = 20 * math.log10(amplitude * input_gain / (total * scale / 2))
+    print(f"volts per weight {scale:.6g} (estimate {estimate:.6g}) on the top plates, which hold {input_gain:.5f} "
+          f"of the input; full scale {total * scale / input_gain:.4f} V differential, tone at {level:.2f} dBFS", flush=True)
 
     # codes from the netlist's weights, a diagnostic beside the controller's own
-    sampled = sum(bit_weights[i] for i in wholechip.SAMPLE_BITS)
-    codes = []
+    reference = codes.reference(bit_weights)
+    netlist_codes = []
     for conversion in found:
-        weighted = float(numpy.dot(numpy.array(conversion["raw"], dtype=float), bit_weights)) - sampled + bit_weights[0] / 2
-        codes.append(min(max(round(511.5 + 1023.0 * weighted / total), 0), 1023))
-    netlist_sndr = spectrum.sndr_db(numpy.array(codes, dtype=float), signal_bin=CYCLES)
+        weighted = float(numpy.dot(numpy.array(conversion["raw"], dtype=float), bit_weights)) - reference + bit_weights[0] / 2
+        netlist_codes.append(min(max(round(511.5 + 1023.0 * weighted / total), 0), 1023))
+    netlist_sndr = spectrum.sndr_db(numpy.array(netlist_codes, dtype=float), signal_bin=CYCLES)
     sndr = spectrum.sndr_db(numpy.array([c["code"] for c in found], dtype=float), signal_bin=CYCLES)
 
     # analog power over the conversions: avdd and vref, controller and its buffers excluded
@@ -103,10 +106,11 @@ def analyse(bench, stop, minutes, rated=False):
     if rated:
         ours = [conversion["code"] for conversion in found]
         print(f"controller codes: {ours}")
-        print(f"netlist-weighted codes: {codes}")
+        print(f"netlist-weighted codes: {netlist_codes}")
         print(f"clipped codes: {sum(code in (0, 1023) for code in ours)} of {SAMPLES}")
         print(f"netlist_sndr_db = {netlist_sndr:.2f}")
         print(f"sim_rate_us_per_minute = {stop * 1e6 / minutes:.3f}")
+        print(f"full_scale_vpp = {total * scale / input_gain:.4f}")
         print(f"sndr_db = {sndr:.2f}")
         print(f"power_uw = {power * 1e6:.2f}")
         return
@@ -117,8 +121,8 @@ def analyse(bench, stop, minutes, rated=False):
 
     held = [wholechip.volts_per_weight(time, values, conversion, bit_weights, vref)[1] for conversion in found]
     delay = sine_errors.aperture_delay(found, held, source)
-    at_edge = sine_errors.code_errors(found, source, scale, total)
-    errors = sine_errors.code_errors(found, source, scale, total, delay)
+    at_edge = sine_errors.code_errors(found, source, scale / input_gain, total)
+    errors = sine_errors.code_errors(found, source, scale / input_gain, total, delay)
     print(f"top plates hold the source {-delay * 1e12:.0f} ps before the sampling control falls", flush=True)
     print(at_edge.line("source at the sampling control's edge (diagnostic)"), flush=True)
     print(errors.line(f"source {-delay * 1e12:.0f} ps earlier"), flush=True)
@@ -127,8 +131,9 @@ def analyse(bench, stop, minutes, rated=False):
     ours = [conversion["code"] for conversion in found]
     levels = numpy.array([source(conversion["instant"] + delay) for conversion in found])
     shared, held_all = wholechip.held_values(time, values, found, bit_weights)
+    shared_gain = bench.input_gain(shared)
     lsb = shared * total / 1023
-    unrounded = sine_errors.unrounded_errors(ours, levels, shared, total)
+    unrounded = sine_errors.unrounded_errors(ours, levels, shared / shared_gain, total)
     print(f"volts per weight over every conversion {shared:.6g} (first conversion {scale:.6g})", flush=True)
     print(unrounded.line("held source"), flush=True)
 
@@ -148,16 +153,19 @@ def analyse(bench, stop, minutes, rated=False):
           f"{int(numpy.abs(modelled - ours).max())} LSB largest", flush=True)
 
     # the same instance on the held input that this run's front end gave, both raw records weighted alike
-    # The held input is taken in this run's weights and given to the model at the model's own volts per weight.
+    # The held input is taken in this run's weights and given to the model at the model's own volts
+    # per weight, as the model's input that its own tracking bits scale to that level.
     gain, offset = sine_errors.line_fit(levels, held_all)
     model_scale = instance.full_scale / total
-    print(f"front end on this run: gain {gain:.6f}, offset {offset / lsb:+.3f} LSB, "
+    print(f"front end on this run: gain {gain:.6f} ({gain / shared_gain:.6f} beyond the tracking bits' share), "
+          f"offset {offset / lsb:+.3f} LSB, "
           f"{numpy.std(held_all - gain * levels - offset) / lsb:.3f} LSB rms beyond them; "
           f"volts per weight {shared:.6g} on transistors, {model_scale:.6g} in the model", flush=True)
     transistor_raw = [conversion["raw"] for conversion in found]
 
     def against_model(held_volts, name):
-        _, model_raw = instance.convert([volts / shared * model_scale for volts in held_volts], name=name)
+        _, model_raw = instance.convert([volts / shared * model_scale / instance.input_gain for volts in held_volts],
+                                        name=name)
         return model_raw, sine_errors.weighted_difference(model_raw, transistor_raw, stored)
 
     model_raw, weighted = against_model(gain * levels + offset, "held")
@@ -175,11 +183,12 @@ def analyse(bench, stop, minutes, rated=False):
     print(on_chain.line("model on the line of the transistors' weighted values (diagnostic)"), flush=True)
 
     print(f"controller codes: {ours}")
-    print(f"netlist-weighted codes: {codes}")
+    print(f"netlist-weighted codes: {netlist_codes}")
     print(f"netlist_sndr_db = {netlist_sndr:.2f}")
     print(f"sim_rate_us_per_minute = {stop * 1e6 / minutes:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    print(f"full_scale_vpp = {total * shared / shared_gain:.4f}")
     print(f"aperture_delay_ps = {-delay * 1e12:.1f}")
     print(f"code_error_rms_lsb = {errors.rms:.3f}")
     print(f"code_error_max_lsb = {errors.largest}")
@@ -187,7 +196,8 @@ def analyse(bench, stop, minutes, rated=False):
     print(f"code_error_unrounded_rms_lsb = {unrounded.rms:.3f}")
     print(f"code_gain = {unrounded.gain:.6f}")
     print(f"code_offset_lsb = {unrounded.offset:.3f}")
-    print(f"front_end_gain = {gain:.6f}")
+    print(f"input_gain = {shared_gain:.5f}")
+    print(f"front_end_gain = {gain / shared_gain:.6f}")
     print(f"front_end_offset_lsb = {offset / lsb:.3f}")
     print(f"model_unrounded_rms_lsb = {weighted.rms:.3f}")
 

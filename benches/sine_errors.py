@@ -47,14 +47,15 @@ def check(found):
 def code_errors(found, source, volts_per_weight, total, delay=0.0):
     """Each controller code less the ideal code of the source at its sampling instant plus delay.
 
-    source gives the differential input in volts at a time, and volts_per_weight and total are
-    the run's figures (wholechip.volts_per_weight and Setup.total).
+    source gives the differential input in volts at a time, volts_per_weight the input's volts
+    per unit of weight (wholechip.volts_per_weight over the input gain) and total the run's
+    Setup.total.
     """
     if not volts_per_weight > 0 or not total > 0:
         raise ValueError(f"volts per weight {volts_per_weight} and total {total} must be positive")
     instants = check(found)
     codes = numpy.array([int(conversion["code"]) for conversion in found])
-    ideal = numpy.array([wholechip.ideal_code(float(source(instant + delay)), volts_per_weight, total)
+    ideal = numpy.array([wholechip.ideal_code(float(source(instant + delay)), volts_per_weight, total, 1.0)
                          for instant in instants])
     return CodeErrors(codes - ideal, ideal, delay)
 
@@ -160,7 +161,8 @@ class Calibration:
             raise ValueError("a raw decision is neither 0 nor 1")
         if len(self.weight) != 12 or not self.scale > 0:
             raise ValueError(f"{len(self.weight)} weights and scale {self.scale}")
-        base = self.offset + (self.weight[0] >> 1) - (self.weight[11] + self.weight[7] + self.weight[2])
+        base = (self.offset + (self.weight[0] >> 1)
+                - (self.weight[11] + self.weight[2] + ((self.weight[8] + self.weight[6]) >> 1)))
         totals = base + decisions.astype(numpy.int64) @ numpy.array(self.weight, dtype=numpy.int64)
         return totals * float(self.scale) / 2 ** self.fraction + 511.5
 

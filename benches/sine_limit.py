@@ -41,14 +41,15 @@ def figures(instance, draws, gain=1.0):
     The instance converts the levels times gain, and the ideal values are those of the levels.
     """
     found = []
+    full_scale = instance.full_scale / instance.input_gain
     per_run = model.MAX_LEVELS // sine.SAMPLES
     for start in range(0, len(draws), per_run):
         batch = draws[start:start + per_run]
-        levels = numpy.concatenate([record_levels(instance.full_scale, phase, offset) for phase, offset in batch])
+        levels = numpy.concatenate([record_levels(full_scale, phase, offset) for phase, offset in batch])
         codes, _ = instance.convert((gain * levels).tolist(), name="limit", quiet=True)
         for k in range(len(batch)):
             part = slice(k * sine.SAMPLES, (k + 1) * sine.SAMPLES)
-            errors = sine_errors.unrounded_errors(codes[part], levels[part], instance.full_scale, 1.0)
+            errors = sine_errors.unrounded_errors(codes[part], levels[part], full_scale, 1.0)
             rounded = numpy.sqrt(numpy.mean((numpy.array(codes[part]) - numpy.round(errors.ideal)) ** 2))
             found.append((errors.rms, errors.gain, errors.offset, rounded))
         if (start // per_run + 1) % 200 == 0:

@@ -16,13 +16,16 @@ vsample sample_clock 0 pulse(0 {vdd} 423.75n 100p 100p 24.9n 200n)
 xsample_buf sample_clock 0 0 avdd avdd sample sky130_fd_sc_hd__buf_2
 xsample_inv sample_clock 0 0 avdd avdd sample_b sky130_fd_sc_hd__inv_2
 
-* switch pair on one DAC, both sides at the sampling pattern (bits 11, 7 and 2 high)
+* switch pair on one DAC, both sides at the sampling pattern (bits 11 and 2 high)
+* The drivers of bits 6 and 8 hold their bottom plates, a heavier load than their input switches,
+* which take the bottom plates along with the input in conversion.
 xswitch in top sample sample_b avdd 0 ovecal_bootsw
 xswitch_low low_in low_top sample sample_b avdd 0 ovecal_bootsw
 xbit_high avdd 0 0 avdd avdd high sky130_fd_sc_hd__buf_2
 xbit_low 0 0 0 avdd avdd low sky130_fd_sc_hd__buf_2
-xdac top low_top 0 0 low low high low low low low high low low low high
-+ low low high low low low low high low low low high ref avdd 0 ovecal_cdac
+xdac top low_top 0 0 low low high low low low low low low low low high
++ low low high low low low low low low low low high ref avdd 0
++ 0 0 low high high low ovecal_cdac
 
 * start with every node discharged
 .option reltol=1e-4

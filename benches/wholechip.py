@@ -16,15 +16,20 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ovecal import netlist, weights  # noqa: E402
+from ovecal import codes, netlist, weights  # noqa: E402
 
 PERIOD = 12.5e-9
 FRAME = 16 * PERIOD
 RESET_RELEASE = 40e-9
 # sampling instant of the first conversion after a one-repeat calibration
 FIRST_CONVERSION = 4.1701e-6
-KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
-SAMPLE_BITS = (11, 7, 2)
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
+             "sky130_fd_sc_hd__nor2_1")
+SAMPLE_BITS = codes.SAMPLE_BITS
+TRACK_BITS = codes.TRACK_BITS
+# share of the reference that a volt of bottom plate moves the top plate by, as the netlist's
+# weights give it before the device load: an estimate until a run has measured its volts per weight
+REFERENCE_ESTIMATE = 0.975
 COMMON_MODE = 0.9
 RAW = [f"raw{i}" for i in range(12)]
 CODE = [f"code{i}" for i in range(10)]
@@ -294,6 +299,21 @@ class Setup:
         """The weight between the first and last transitions, which 1023 codes span."""
         return self.bit_weights.sum() - 32 * self.bit_weights[0]
 
+    def input_gain(self, volts_per_weight=None):
+        """The share of the input that the top plates hold, at a measured volts per weight or the estimate."""
+        volts = volts_per_weight if volts_per_weight is not None else REFERENCE_ESTIMATE * self.corner.vref
+        return input_gain(self.bit_weights, volts, self.corner.vref)
+
+
+def input_gain(bit_weights, volts_per_weight, vref):
+    """The share of the input that the top plates hold once bits 6 and 8 leave it for their drivers.
+
+    Each side's tracking capacitors move their top plate by half their differential weight per
+    volt of bottom plate, which the measured volts per weight scales by the devices' load on the
+    top plates, so the input reaches the plates scaled by one less that.
+    """
+    return 1.0 - volts_per_weight / vref * sum(bit_weights[bit] for bit in TRACK_BITS) / 2
+
 
 def setup():
     corner = Corner.from_environment()
@@ -311,13 +331,14 @@ rinn inn_source vinn 100
 """
 
 
-def dc_levels(fractions, total, vref, first, frames=2):
+def dc_levels(fractions, total, vref, first, gain, frames=2):
     """Differential levels at fractions of half scale, each held for frames frames from half a frame before first.
 
-    Returns the levels in volts, the two sides' PWL sources and the time at which the last
-    conversion has finished.
+    gain is the estimate of the share of the input that the top plates hold. Returns the
+    levels in volts, the two sides' PWL sources and the time at which the last conversion has
+    finished.
     """
-    half_scale = 0.5 * total * vref * 0.975
+    half_scale = 0.5 * total * vref * REFERENCE_ESTIMATE / gain
     levels = [fraction * half_scale for fraction in fractions]
     points = [(0.0, 0.0)]
     for n, level in enumerate(levels):
@@ -328,9 +349,9 @@ def dc_levels(fractions, total, vref, first, frames=2):
     return levels, f"pwl({plus})", f"pwl({minus})", first + (frames * len(levels) + 1) * FRAME
 
 
-def ideal_code(level, volts_per_weight, total):
-    """The code of an ideal converter with this run's full scale."""
-    return min(max(round(511.5 + 1023.0 * level / (volts_per_weight * total)), 0), 1023)
+def ideal_code(level, volts_per_weight, total, gain):
+    """The code of an ideal converter with this run's full scale, for an input that reaches the plates scaled by gain."""
+    return min(max(round(511.5 + 1023.0 * gain * level / (volts_per_weight * total)), 0), 1023)
 
 
 def conversions(time, values, vdd, first_after=0.0):
@@ -359,7 +380,7 @@ def conversions(time, values, vdd, first_after=0.0):
 def residues(time, values, conversion, bit_weights):
     """Each decision's top-plate difference and the weight that its trial pattern takes from the sample."""
     raw = conversion["raw"]
-    sampled = numpy.array([1.0 if i in SAMPLE_BITS else 0.0 for i in range(12)])
+    sampled = numpy.array([1.0 if i in SAMPLE_BITS else 0.5 if i in TRACK_BITS else 0.0 for i in range(12)])
     taken, measured = [], []
     # read each residue 0.5 ns before the comparator clock, which the controller's delays move
     delays = budget_delays()

@@ -424,3 +424,9 @@ stand in signoff/pending.
        of the switch trees.
      - Mended.
      - reading the documents
+   * - Y1
+     - major
+     - The 2 Vpp input clipped against a 1.87 Vpp full scale (31.7 dB).
+     - Bits 6 and 8 hold the input on their bottom plates while sampling; the plates keep 0.914
+       of it (2.05 Vpp full scale).
+     - sine_2vpp and sndr_2vpp rows

@@ -222,13 +222,16 @@ module ovecal_model #(
     return 0.0;
   endfunction
 
+  // Bits 6 and 8 hold the input on their bottom plates while tracking, so their capacitors take no
+  // charge from it and move the top plate from the input to their drivers' level once sampling ends.
   always @(negedge sample) begin
     vin = cal_busy ? cal_input : stimulus(sample_index);
     if (!cal_busy) sample_index <= sample_index + 1;
     for (int side = 0; side < 2; side++) begin
       automatic real level = common_mode + ((side == P) ? 0.5 : -0.5) * vin;
       automatic real capacitance = top_capacitance(side);
-      charge_top[side] = (level - top_constant(side)) * capacitance
+      automatic real tracking = cap_bit[side][6] * (level - bottom(side, 6)) + cap_bit[side][8] * (level - bottom(side, 8));
+      charge_top[side] = (level - top_constant(side)) * capacitance - tracking
                        + gauss() * $sqrt(BOLTZMANN * kelvin * capacitance);
     end
   end

@@ -27,7 +27,7 @@ module ovecal_ctrl #(
   localparam int FRACTION = 25;
   localparam int DISCARD_FRAMES = 2;
   localparam int CLIP_LIMIT = (REPEATS >= 4) ? REPEATS / 4 : 1;
-  localparam logic [11:0] SAMPLE_PATTERN = 12'b1000_1000_0100;
+  localparam logic [11:0] SAMPLE_PATTERN = 12'b1000_0000_0100;
   localparam logic [4:0] MCT_CODE = 5'd16;
   localparam logic [4:0] TRIAL_CODE = 5'd8;
 
@@ -545,18 +545,23 @@ module ovecal_ctrl #(
   assign divide_less[1] = {1'b0, divide_shifted} - {2'b0, divisor, 1'b0};
   assign divide_less[2] = {1'b0, divide_shifted} - {1'b0, divisor_triple};
 
-  // Conversion base: offset and half of W0, less the sampled pattern
-  // Its terms hold still once the weights are stored, and it settles while K is divided.
+  // Conversion base: offset and half of W0, less the sampled pattern and half of bits 6 and 8
+  // Bits 6 and 8 hold the input on their bottom plates while tracking, so a conversion starts
+  // from half of their weight. The terms hold still once the weights are stored, and the base
+  // settles while K is divided.
   logic [W+4:0] base_offset;
   logic [W+4:0] base_pattern;
+  logic [W+4:0] base_tracking;
   logic [W+4:0] base_sampled;
   logic signed [W+4:0] conversion_base;
 
   ovecal_settling_add #(.WIDTH(W+5)) add_base_offset (.clk, .rst_n, .a(offset), .b({6'b0, weight[0][W-1:1]}),
                                                       .sum(base_offset));
-  ovecal_settling_add #(.WIDTH(W+5)) add_base_pattern (.clk, .rst_n, .a({5'b0, weight[11]}), .b({5'b0, weight[7]}),
+  ovecal_settling_add #(.WIDTH(W+5)) add_base_pattern (.clk, .rst_n, .a({5'b0, weight[11]}), .b({5'b0, weight[2]}),
                                                        .sum(base_pattern));
-  ovecal_settling_add #(.WIDTH(W+5)) add_base_sampled (.clk, .rst_n, .a(base_pattern), .b({5'b0, weight[2]}),
+  ovecal_settling_add #(.WIDTH(W+5)) add_base_tracking (.clk, .rst_n, .a({5'b0, weight[8]}), .b({5'b0, weight[6]}),
+                                                        .sum(base_tracking));
+  ovecal_settling_add #(.WIDTH(W+5)) add_base_sampled (.clk, .rst_n, .a(base_pattern), .b({1'b0, base_tracking[W+4:1]}),
                                                        .sum(base_sampled));
   ovecal_settling_add #(.WIDTH(W+5), .SUBTRACT(1)) add_conversion_base (.clk, .rst_n, .a(base_offset),
                                                                         .b(base_sampled), .sum(conversion_base));

@@ -10,7 +10,8 @@ xswn vinn top_n sample sample_b avdd vss ovecal_bootsw
 
 * capacitor DAC: a set bit pulls the P bottom plate to vss and the N bottom plate to vref
 xdac top_p top_n dummy_p dummy_n bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11
-+ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 vref avdd vss ovecal_cdac
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 vref avdd vss
++ vinp vinn track track_b hold hold_b ovecal_cdac
 
 * d-DAC: bit 4 of the code on the N dummy and a string tap on the P dummy, so a higher code
 * lowers top_p - top_n like a set bit
@@ -46,6 +47,15 @@ xdec vref vss vss vss sky130_fd_pr__nfet_01v8 l=4 w=600 nf=30
 * DAC's own pre-inverters and the d-DAC selects, which are small loads
 xbsam sample_d vss vss dvdd dvdd sample sky130_fd_sc_hd__buf_2
 xisam sample_d vss vss dvdd dvdd sample_b sky130_fd_sc_hd__inv_2
+
+* bit 6 and 8 input switches, break before make against their drivers
+* track follows sample two buffers late, so the bottom plates let go of the input after the top
+* plates have; hold falls as soon as sample rises and rises only once track has fallen
+xbtrk1 sample vss vss dvdd dvdd track_early sky130_fd_sc_hd__buf_1
+xbtrk2 track_early vss vss dvdd dvdd track sky130_fd_sc_hd__buf_1
+xitrk track vss vss dvdd dvdd track_b sky130_fd_sc_hd__inv_1
+xnhold sample_d track vss vss dvdd dvdd hold sky130_fd_sc_hd__nor2_1
+xihold hold vss vss dvdd dvdd hold_b sky130_fd_sc_hd__inv_1
 xbseq seq_d vss vss dvdd dvdd seq_a_drive sky130_fd_sc_hd__buf_2
 xiseq seq_d vss vss dvdd dvdd seq_b_drive sky130_fd_sc_hd__inv_2
 xbcmp clk_cmp_d vss vss dvdd dvdd clk_cmp_a sky130_fd_sc_hd__buf_2

@@ -19,7 +19,8 @@ module ovecal_ctrl_tb;
   localparam real PERIOD = 12500.0;
   localparam real TOLERANCE = 1.0;
   localparam real MEAN_LIMIT = 0.15;
-  localparam logic [11:0] SAMPLE_PATTERN = 12'b1000_1000_0100;
+  localparam logic [11:0] SAMPLE_PATTERN = 12'b1000_0000_0100;
+  localparam logic [11:0] TRACK_BITS = 12'b0001_0100_0000;
   localparam int PRINT_LIMIT = 200;
 
   logic clk = 1'b0;
@@ -74,8 +75,15 @@ module ovecal_ctrl_tb;
   end
 
   // Charge conservation on the top plates
+  // Bits 6 and 8 hold the input on their bottom plates while it is sampled, so their capacitors
+  // take none of it and they enter the sampled charge at half their weight.
+  function automatic real tracking_half();
+    tracking_half = 0.0;
+    for (int i = 0; i < 12; i++) if (TRACK_BITS[i]) tracking_half += weight[i] / 2.0;
+  endfunction
+
   always @* begin
-    if (sample) charge = vin + dac(b, dd, dd_en);
+    if (sample) charge = vin + dac(b & ~TRACK_BITS, dd, dd_en) + tracking_half();
     else if (seq) charge = dac(b, dd, dd_en);
     top = charge - dac(b, dd, dd_en);
   end
@@ -104,7 +112,7 @@ module ovecal_ctrl_tb;
   // The code that a set of decisions stands for, with the last residue taken at W0/2
   function automatic real exact_code(input logic [11:0] decisions);
     real value;
-    value = dac(decisions, 5'd0, 1'b0) - dac(SAMPLE_PATTERN, 5'd0, 1'b0) + OFFSET + weight[0] / 2.0;
+    value = dac(decisions, 5'd0, 1'b0) - dac(SAMPLE_PATTERN, 5'd0, 1'b0) - tracking_half() + OFFSET + weight[0] / 2.0;
     return 511.5 + value * 1023.0 / full_scale();
   endfunction
 

@@ -3,11 +3,12 @@
 import numpy as np
 import pytest
 
-from ovecal.codes import calibrated_code, convert, full_scale
+from ovecal.codes import calibrated_code, convert, full_scale, reference
 from ovecal.weights import nominal_weights
 
 WEIGHTS = nominal_weights()
-SAMPLED = [11, 7, 2]
+# decisions that weigh as much as the reference, W11 + W2 + (W8 + W6) / 2, with nominal weights
+MIDDLE = [11, 7, 2]
 
 
 def ideal_code(vin, weights):
@@ -15,9 +16,11 @@ def ideal_code(vin, weights):
     return np.clip(np.floor(512 + np.asarray(vin) * gain), 0, 1023).astype(int)
 
 
-def test_sampling_pattern_is_mid_scale():
+def test_reference_is_mid_scale():
+    assert reference(WEIGHTS) == pytest.approx(WEIGHTS[11] + WEIGHTS[2] + (WEIGHTS[8] + WEIGHTS[6]) / 2)
+    assert reference(WEIGHTS) == pytest.approx(WEIGHTS[MIDDLE].sum())
     pattern = np.zeros(12, dtype=int)
-    pattern[SAMPLED] = 1
+    pattern[MIDDLE] = 1
 
     # 511.5 rounds up, and one LSB of offset moves it down a code
     assert calibrated_code(pattern, WEIGHTS) == 512
@@ -68,8 +71,8 @@ def test_decision_order():
     assert convert(100.0, WEIGHTS)[11] == 1
     assert convert(-100.0, WEIGHTS)[11] == 0
 
-    # the first trial level lies W7 + W2 below mid-scale
-    edge = -(WEIGHTS[7] + WEIGHTS[2])
+    # the first trial level lies W2 and half of W8 and W6 below mid-scale
+    edge = -(WEIGHTS[2] + (WEIGHTS[8] + WEIGHTS[6]) / 2)
     assert convert(edge, WEIGHTS)[11] == 1
     assert convert(edge - 0.01, WEIGHTS)[11] == 0
 

@@ -43,7 +43,7 @@ def run_one(binary, folder, monkeypatch, offset):
     monkeypatch.setattr(model, "mim_sigma_coefficient", lambda: 0.0)
     capacitors, groups = ideal_array()
     volts = model.nominal_volts(capacitors, 1.0, 41e-15)
-    full_scale = volts.sum() - 32 * volts[0]
+    full_scale = (volts.sum() - 32 * volts[0]) / model.input_gain(volts, 1.0)
     parameters = folder / "parameters.txt"
     blocks = model.Blocks(noise=0.0, offset_sigma=0.0, supply_sensitivity=0.0, threshold_clear=0.0,
                           threshold_set=0.0, device=41e-15)
@@ -70,11 +70,13 @@ def run_one(binary, folder, monkeypatch, offset):
 # places code edges up to about 0.3 LSB from ideal.
 @pytest.mark.parametrize("offset", [0.0, 2e-3, -2e-3])
 def test_ideal_array_converts_cleanly(binary, tmp_path, monkeypatch, offset):
-    (sndr, inl, fault, sndr_nominal, _), outside, measured_offset = run_one(binary, tmp_path, monkeypatch, offset)
-    print(f"offset {offset * 1e3:.1f} mV: SNDR {sndr:.2f} dB, INL {inl:.3f} LSB, offset read {measured_offset * 1e3:.3f} mV")
+    (sndr, inl, fault, sndr_nominal, sndr_rated), outside, measured_offset = run_one(binary, tmp_path, monkeypatch, offset)
+    print(f"offset {offset * 1e3:.1f} mV: SNDR {sndr:.2f} dB, {sndr_rated:.2f} dB with the 2 Vpp input, "
+          f"INL {inl:.3f} LSB, offset read {measured_offset * 1e3:.3f} mV")
     assert not fault
     assert [bit for bit in outside if bit >= 2] == []
     assert sndr > 59.5
+    assert sndr_rated > 59.5
     assert abs(sndr - sndr_nominal) < 0.3
     assert inl < 0.7
     assert measured_offset == pytest.approx(offset, abs=0.1e-3)
@@ -83,7 +85,7 @@ def test_ideal_array_converts_cleanly(binary, tmp_path, monkeypatch, offset):
 def run_blocks(binary, folder, blocks, levels=(), instances=1):
     capacitors, groups = ideal_array()
     volts = model.nominal_volts(capacitors, 1.0, blocks.device)
-    full_scale = volts.sum() - 32 * volts[0]
+    full_scale = (volts.sum() - 32 * volts[0]) / model.input_gain(volts, 1.0)
     parameters = folder / "parameters.txt"
     model.write_parameters(parameters, groups, blocks, "typical", 1.0, 1.8, 0.0, full_scale, 1, instances=instances,
                            levels=levels, cal_input=0.0 if levels else model.CAL_INPUT, mismatch_draws=False)
@@ -106,7 +108,7 @@ def test_dc_levels_give_their_ideal_codes(binary, tmp_path):
     fractions = [-0.45, -0.2, 0.0, 0.2, 0.45]
     capacitors, _ = ideal_array()
     volts = model.nominal_volts(capacitors, 1.0, 41e-15)
-    full_scale = volts.sum() - 32 * volts[0]
+    full_scale = (volts.sum() - 32 * volts[0]) / model.input_gain(volts, 1.0)
     levels = [fraction * full_scale for fraction in fractions]
     records, _ = run_blocks(binary, tmp_path, quiet(), levels=levels)
     codes = model.records.read_codes(records / "instance000_codes.txt")

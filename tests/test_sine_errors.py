@@ -29,7 +29,7 @@ def record(shift=0.0, offsets=None, level=source):
     found = []
     for n in range(32):
         instant = wholechip.FIRST_CONVERSION + n * wholechip.FRAME
-        code = wholechip.ideal_code(level(instant + shift), VOLTS_PER_WEIGHT, TOTAL)
+        code = wholechip.ideal_code(level(instant + shift), VOLTS_PER_WEIGHT, TOTAL, 1.0)
         if offsets:
             code = min(max(code + offsets.get(n, 0), 0), 1023)
         found.append({"instant": instant, "raw": [0] * 12, "code": code})

@@ -10,7 +10,10 @@ The LVT PMOS to vref (9 um a unit) and the LVT NMOS to vss (0.98 um a unit) retu
 kick alike, so it stays common mode on the top plates. The NMOS gate swings to vref through its own
 pre-inverter, so both drivers see 1.0 V of gate drive and their balance holds over supply and corners.
 An NMOS gate driven from avdd moved the threshold by up to 0.58 W0 with the top bits at 1.7 V.
-Pre-inverters on avdd turn b high into a bottom plate at vref.} 0 -500 0 0 0.3 0.3 {}
+Pre-inverters on avdd turn b high into a bottom plate at vref.
+Bits 6 and 8 sample the input on their bottom plates, so the input reaches the top plates
+scaled by their share of the top-plate capacitance, while the DAC keeps its whole span.
+Their drivers are off while hold is low and the LVT switches join them to vin while track is high.} 0 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=b0}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=b1}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=b2}
@@ -38,6 +41,11 @@ C {opin.sym} -300 390 0 0 {name=p24 lab=bot11}
 C {iopin.sym} -300 420 0 0 {name=p25 lab=vref}
 C {iopin.sym} -300 450 0 0 {name=p26 lab=avdd}
 C {iopin.sym} -300 480 0 0 {name=p27 lab=vss}
+C {ipin.sym} -300 510 0 0 {name=p28 lab=vin}
+C {ipin.sym} -300 540 0 0 {name=p29 lab=track}
+C {ipin.sym} -300 570 0 0 {name=p30 lab=track_b}
+C {ipin.sym} -300 600 0 0 {name=p31 lab=hold}
+C {ipin.sym} -300 630 0 0 {name=p32 lab=hold_b}
 T {bit 0: 1 units; drivers 9 um LVT PMOS and 0.98/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 0 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPA0 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l0paa lab=avdd}
@@ -224,22 +232,22 @@ C {lab_pin.sym} 3870 670 0 1 {name=l5nba lab=bot5}
 C {lab_pin.sym} 3870 700 0 1 {name=l5nbb lab=vss}
 C {lab_pin.sym} 3830 700 0 0 {name=l5nbc lab=nr5}
 C {lab_pin.sym} 3870 730 0 1 {name=l5nbd lab=vss}
-T {bit 6: 1 units; drivers 9 um LVT PMOS and 0.98/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 4200 470 0 0 0.2 0.2 {}
+T {bit 6: 1 units; drivers 9 um LVT PMOS and 0.98/0.15 um LVT NMOS; pre-gates NAND 0.84/0.84 um on avdd, NOR 0.84/0.42 um on vref; input switch 1/0.15 um and 2/0.35 um LVT} 4200 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 600 0 0 {name=MPA6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 570 0 1 {name=l6paa lab=avdd}
 C {lab_pin.sym} 4220 600 0 1 {name=l6pab lab=avdd}
 C {lab_pin.sym} 4180 600 0 0 {name=l6pac lab=b6}
 C {lab_pin.sym} 4220 630 0 1 {name=l6pad lab=nb6}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MNA6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MNA6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 670 0 1 {name=l6naa lab=nb6}
 C {lab_pin.sym} 4220 700 0 1 {name=l6nab lab=vss}
 C {lab_pin.sym} 4180 700 0 0 {name=l6nac lab=b6}
-C {lab_pin.sym} 4220 730 0 1 {name=l6nad lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4350 600 0 0 {name=MRP6 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 730 0 1 {name=l6nad lab=sb6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4350 600 0 0 {name=MRP6 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4370 570 0 1 {name=l6rpa lab=vref}
 C {lab_pin.sym} 4370 600 0 1 {name=l6rpb lab=vref}
 C {lab_pin.sym} 4330 600 0 0 {name=l6rpc lab=b6}
-C {lab_pin.sym} 4370 630 0 1 {name=l6rpd lab=nr6}
+C {lab_pin.sym} 4370 630 0 1 {name=l6rpd lab=sr6}
 C {sky130_fd_pr/nfet_01v8.sym} 4350 700 0 0 {name=MRN6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4370 670 0 1 {name=l6rna lab=nr6}
 C {lab_pin.sym} 4370 700 0 1 {name=l6rnb lab=vss}
@@ -286,22 +294,22 @@ C {lab_pin.sym} 5270 670 0 1 {name=l7nba lab=bot7}
 C {lab_pin.sym} 5270 700 0 1 {name=l7nbb lab=vss}
 C {lab_pin.sym} 5230 700 0 0 {name=l7nbc lab=nr7}
 C {lab_pin.sym} 5270 730 0 1 {name=l7nbd lab=vss}
-T {bit 8: 3 units; drivers 27 um LVT PMOS and 2.94/0.15 um LVT NMOS; pre-inverters 0.9/0.45 um on avdd, 0.42/0.42 um on vref} 5600 470 0 0 0.2 0.2 {}
+T {bit 8: 3 units; drivers 27 um LVT PMOS and 2.94/0.15 um LVT NMOS; pre-gates NAND 0.9/0.9 um on avdd, NOR 0.84/0.42 um on vref; input switch 2/0.15 um and 4/0.35 um LVT} 5600 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 600 0 0 {name=MPA8 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 570 0 1 {name=l8paa lab=avdd}
 C {lab_pin.sym} 5620 600 0 1 {name=l8pab lab=avdd}
 C {lab_pin.sym} 5580 600 0 0 {name=l8pac lab=b8}
 C {lab_pin.sym} 5620 630 0 1 {name=l8pad lab=nb8}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 700 0 0 {name=MNA8 L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 700 0 0 {name=MNA8 L=0.15 W=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 670 0 1 {name=l8naa lab=nb8}
 C {lab_pin.sym} 5620 700 0 1 {name=l8nab lab=vss}
 C {lab_pin.sym} 5580 700 0 0 {name=l8nac lab=b8}
-C {lab_pin.sym} 5620 730 0 1 {name=l8nad lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5750 600 0 0 {name=MRP8 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5620 730 0 1 {name=l8nad lab=sb8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5750 600 0 0 {name=MRP8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5770 570 0 1 {name=l8rpa lab=vref}
 C {lab_pin.sym} 5770 600 0 1 {name=l8rpb lab=vref}
 C {lab_pin.sym} 5730 600 0 0 {name=l8rpc lab=b8}
-C {lab_pin.sym} 5770 630 0 1 {name=l8rpd lab=nr8}
+C {lab_pin.sym} 5770 630 0 1 {name=l8rpd lab=sr8}
 C {sky130_fd_pr/nfet_01v8.sym} 5750 700 0 0 {name=MRN8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5770 670 0 1 {name=l8rna lab=nr8}
 C {lab_pin.sym} 5770 700 0 1 {name=l8rnb lab=vss}
@@ -410,3 +418,65 @@ C {lab_pin.sym} 8070 670 0 1 {name=l11nba lab=bot11}
 C {lab_pin.sym} 8070 700 0 1 {name=l11nbb lab=vss}
 C {lab_pin.sym} 8030 700 0 0 {name=l11nbc lab=nr11}
 C {lab_pin.sym} 8070 730 0 1 {name=l11nbd lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 850 0 0 {name=MPH6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 820 0 1 {name=l6phaa lab=avdd}
+C {lab_pin.sym} 4220 850 0 1 {name=l6phab lab=avdd}
+C {lab_pin.sym} 4180 850 0 0 {name=l6phac lab=hold}
+C {lab_pin.sym} 4220 880 0 1 {name=l6phad lab=nb6}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 950 0 0 {name=MNH6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 920 0 1 {name=l6nhaa lab=sb6}
+C {lab_pin.sym} 4220 950 0 1 {name=l6nhab lab=vss}
+C {lab_pin.sym} 4180 950 0 0 {name=l6nhac lab=hold}
+C {lab_pin.sym} 4220 980 0 1 {name=l6nhad lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4350 850 0 0 {name=MRQ6 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4370 820 0 1 {name=l6rqaa lab=sr6}
+C {lab_pin.sym} 4370 850 0 1 {name=l6rqab lab=vref}
+C {lab_pin.sym} 4330 850 0 0 {name=l6rqac lab=hold_b}
+C {lab_pin.sym} 4370 880 0 1 {name=l6rqad lab=nr6}
+C {sky130_fd_pr/nfet_01v8.sym} 4350 950 0 0 {name=MRM6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4370 920 0 1 {name=l6rmaa lab=nr6}
+C {lab_pin.sym} 4370 950 0 1 {name=l6rmab lab=vss}
+C {lab_pin.sym} 4330 950 0 0 {name=l6rmac lab=hold_b}
+C {lab_pin.sym} 4370 980 0 1 {name=l6rmad lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 850 0 0 {name=MTP6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 820 0 1 {name=l6tpaa lab=vin}
+C {lab_pin.sym} 4620 850 0 1 {name=l6tpab lab=avdd}
+C {lab_pin.sym} 4580 850 0 0 {name=l6tpac lab=track_b}
+C {lab_pin.sym} 4620 880 0 1 {name=l6tpad lab=bot6}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 950 0 0 {name=MTN6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 920 0 1 {name=l6tnaa lab=vin}
+C {lab_pin.sym} 4620 950 0 1 {name=l6tnab lab=vss}
+C {lab_pin.sym} 4580 950 0 0 {name=l6tnac lab=track}
+C {lab_pin.sym} 4620 980 0 1 {name=l6tnad lab=bot6}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 850 0 0 {name=MPH8 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 820 0 1 {name=l8phaa lab=avdd}
+C {lab_pin.sym} 5620 850 0 1 {name=l8phab lab=avdd}
+C {lab_pin.sym} 5580 850 0 0 {name=l8phac lab=hold}
+C {lab_pin.sym} 5620 880 0 1 {name=l8phad lab=nb8}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 950 0 0 {name=MNH8 L=0.15 W=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 920 0 1 {name=l8nhaa lab=sb8}
+C {lab_pin.sym} 5620 950 0 1 {name=l8nhab lab=vss}
+C {lab_pin.sym} 5580 950 0 0 {name=l8nhac lab=hold}
+C {lab_pin.sym} 5620 980 0 1 {name=l8nhad lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5750 850 0 0 {name=MRQ8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5770 820 0 1 {name=l8rqaa lab=sr8}
+C {lab_pin.sym} 5770 850 0 1 {name=l8rqab lab=vref}
+C {lab_pin.sym} 5730 850 0 0 {name=l8rqac lab=hold_b}
+C {lab_pin.sym} 5770 880 0 1 {name=l8rqad lab=nr8}
+C {sky130_fd_pr/nfet_01v8.sym} 5750 950 0 0 {name=MRM8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5770 920 0 1 {name=l8rmaa lab=nr8}
+C {lab_pin.sym} 5770 950 0 1 {name=l8rmab lab=vss}
+C {lab_pin.sym} 5730 950 0 0 {name=l8rmac lab=hold_b}
+C {lab_pin.sym} 5770 980 0 1 {name=l8rmad lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 850 0 0 {name=MTP8 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 820 0 1 {name=l8tpaa lab=vin}
+C {lab_pin.sym} 6020 850 0 1 {name=l8tpab lab=avdd}
+C {lab_pin.sym} 5980 850 0 0 {name=l8tpac lab=track_b}
+C {lab_pin.sym} 6020 880 0 1 {name=l8tpad lab=bot8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 950 0 0 {name=MTN8 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 920 0 1 {name=l8tnaa lab=vin}
+C {lab_pin.sym} 6020 950 0 1 {name=l8tnab lab=vss}
+C {lab_pin.sym} 5980 950 0 0 {name=l8tnac lab=track}
+C {lab_pin.sym} 6020 980 0 1 {name=l8tnad lab=bot8}
+T {hold low turns both drivers of bit 6 off; track joins its bottom plate to vin} 4200 1020 0 0 0.2 0.2 {}
+T {hold low turns both drivers of bit 8 off; track joins its bottom plate to vin} 5600 1020 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {ovecal StrongARM comparator} -400 -520 0 0 0.5 0.5 {}
 T {tail and input pair} -400 -150 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.15 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {narrow tail stretches the integration for noise} -60 50 0 0 0.2 0.2 {}
+T {narrow tail stretches the integration for noise; 1.4 um decides in time at ss_cold with the plates at 0.86 V} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 330 0 0 0 {name=M1 L=0.25 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -8,7 +8,10 @@ small d-DAC on the dummy capacitors, in sixteenths of the smallest weight, and f
 maps each 12-step raw
 code to a calibrated 10-bit code with those weights. The technique follows "An MCT-Based
 Bit-Weight Extraction Technique for Embedded SAR ADC Testing and Calibration" (Journal of
-Electronic Testing, 2012), Sections 4.2 to 4.5.
+Electronic Testing, 2012), Sections 4.2 to 4.5. The top plates sample the input, and bits 6 and
+8 of each side hold it on their bottom plates while it is sampled, so the plates keep 0.914 of
+the input while the DAC keeps its whole span, and the specified 2 Vpp input lies inside the
+2.05 Vpp full scale.
 
 ```
  vinp --[bootstrapped switch]--+-- top_p --+----------------+
@@ -18,6 +21,7 @@ Electronic Testing, 2012), Sections 4.2 to 4.5.
  vinn --[bootstrapped switch]--+-- top_n --+----------------+
                                   ^   ^ dummy bottom plates
         bottom-plate drivers -----+   +-- d-DAC (bit 4, and a 16-tap res_high_po string)
+        (bits 6 and 8 on vinp, vinn while sampling)
                   ^                        ^
    controller (SystemVerilog): sample, S_eq, b[11:0], dd[4:0], dd_en, clk_cmp  <-- cmp
    clk, rst_n, start --> controller --> raw, code, done, cal_busy, cal_fault, cal_nominal
@@ -47,12 +51,11 @@ The model bench runs the comparator's .noise estimate, a threshold search with e
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
 kit's threshold mismatch for that device, and the supply sensitivity is the nominal
 comparator's), the comparator-on-DAC deck (cmpdac.sp) for the threshold with the top bits
-clear and set, and a 1.1 us run of the analog core that steps bit 11 and samples a
-near-Nyquist sine onto the extracted array. The sine error is what a three-parameter sine fit
-leaves on 16 held samples. It holds the front end's distortion and settling and the
-simulator's own error, and it costs 0.03 to 0.15 dB (model bench runs on commits a818bcc,
-ca052a2 and f1a0e7b, schematic cells with the extracted array). Quantization, bit settling and the
-comparator are not in it.
+clear and set, and a 1.1 us run of the analog core that steps bit 11 and samples the
+specified 2 Vpp near-Nyquist sine onto the extracted array. The sine error is what a
+three-parameter sine fit leaves on 16 held samples. It holds the front end's distortion and
+settling and the simulator's own error, and it is added in proportion to the signal to both of
+the model's sine records. Quantization, bit settling and the comparator are not in it.
 
 The controller closes timing in the kit's stock OpenROAD flow at the slow (ss, -40 C, 1.60 V)
 and fast corners with a 5% derate. Its loop budget (flow/loop_budget.toml) writes the SDC,
@@ -65,9 +68,9 @@ beside the analog power, never added to it.
 
 The cal bench finds every mid-scale transition to a cell of 1/8 LSB, and all its searches end
 on one grid, so a shift of 0 LSB means under 1/8 LSB and 0.125 LSB means between 0 and 1/4 LSB.
-The five listed misses of the logic bench come from three cases under 0.5 mV of comparator
-noise, two of which store the top weight just over 1 LSB from its true value, so that 4 to 278
-of their 2048 ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The
+The four listed misses of the logic bench come from two cases under 0.5 mV of comparator
+noise, which store the top weight 1.54 and 1.19 LSB from its true value, so that 264 and 73 of
+their 2048 ramp codes lie 2 LSB from the code of the true weights (doc/failures.md). The
 datasheet has the block figures at the four crossings of the supply and temperature ranges.
 
 The whole-circuit benches (cal, dc_codes, sine and ramp_start) simulate a controller built with

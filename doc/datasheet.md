@@ -37,17 +37,29 @@ raw decisions, the calibrated code and a done pulse.
 | temperature | -40 | 27 | 85 | C |
 | clock | | 80 | | MHz |
 | input common mode | | 0.9 | | V |
-| differential full scale | | 1.87 | | Vpp |
+| differential full scale | 2.03 | 2.05 | 2.06 | Vpp |
 | source impedance of each input | | 100 | | ohm |
 | source impedance of vref | | 10 | | ohm |
 
-The full scale follows from top-plate sampling on the 1.0 V reference and is about 1.87 Vpp.
-A larger input reads 0 or 1023.
+The top plates sample the input, and bits 6 and 8 of each side hold it on their bottom plates
+while it is sampled. Their capacitors take no charge from the input, so the top plates keep
+0.914 of it (one less half the two bits' weight) while the DAC keeps its whole span, and the
+full scale is the DAC's span over that share: 2.033 Vpp at ff_hot, 2.048 at tt and 2.062 at
+ss_cold (sine bench, schematic cells with the extracted array, in the CI run that Results
+names). 1 LSB is 2.0 mV at the input and the smallest weight W0 1.30 mV (1.18 mV on the top
+plates). The specified 2 Vpp input therefore converts without clipping; at tt its peaks read
+codes 13 and 1010 (sine_2vpp bench).
+A larger input reads 0 or 1023. The top plates sit near 0.86 V in conversion, 35 mV below the
+input's common mode, because bits 6 and 8 leave it for their drivers' levels.
 
-Every bench drives vref through 10 ohm. The comparator's threshold on the DAC depends on that
-impedance: with an ideal reference the threshold moved by 0.114 W0 between the top bits clear
-and set at tt, against 0.0049 W0 through 10 ohm, above the 0.1 W0 that the project's row allows
-(cmpdac deck on the cells of commit c01bf82, run outside the sign-off; Design failures,
+Every bench drives vref through 10 ohm. The comparator's threshold on the DAC moves with the
+share of the top bits that are set, because the comparator's kick returns through the PMOS
+drivers to vref on one side and the NMOS drivers to vss on the other. Read on the top plates
+before the comparator clock, it moves by 0.084, 0.027 and 0.181 W0 between the top bits clear
+and set at tt, ss_cold and ff_hot through 10 ohm (cmpdac bench in the CI run that Results names),
+above the project's 0.1 W0 row at ff_hot, and the model carries that line. The balance depends
+on the reference's source impedance: with an ideal reference the deck's earlier input probe
+read 0.114 W0 at tt against 0.0049 through 10 ohm (cells of commit c01bf82; Design failures,
 "Threshold balance tried with matched leg resistors and a kick cancel"). Until the threshold
 balance is mended, use a reference of about 10 ohm.
 
@@ -66,12 +78,13 @@ the comparator's inputs.
 
 ## Conversion
 
-A conversion samples with bits 11, 7 and 2 set, which is half the weight sum, so the range is
-symmetric. The sampling switches are closed for two clocks, and the comparator then decides
+A conversion samples with bits 11 and 2 set and bits 6 and 8 on the input. A bit on the input
+enters the sampled level at half its weight, so the conversion starts from W11 + W2 +
+(W8 + W6)/2, which is half the weight sum, and the range is symmetric. The sampling switches are closed for two clocks, and the comparator then decides
 once per clock on the falling edge. Each decision keeps or clears its bit at the next rising
 edge, and the next trial reaches the DAC at that edge. The code is
 
-    code = clamp(round(511.5 + K (sum of d_i W_i - W11 - W7 - W2 + V_th + W0/2)), 0, 1023)
+    code = clamp(round(511.5 + K (sum of d_i W_i - W11 - W2 - (W8 + W6)/2 + V_th + W0/2)), 0, 1023)
 
 with K = 1023 / (sum of W - 32 W0), so 16 W0 of over-range lies beyond each end. V_th is the
 comparator threshold that calibration measured. Weights are held in sixteenths of the d-DAC step.
@@ -79,17 +92,18 @@ comparator threshold that calibration measured. Weights are held in sixteenths o
 | clock of the frame | what happens |
 |---|---|
 | 0 | the frame starts, the sampled pattern is on the DAC |
-| 1 to 2 | sampling switches closed (sample high from the falling edge of clock 1 to that of clock 3) |
-| 3 | bit 11 is the first trial |
+| 1 to 2 | sampling switches closed (sample high from the falling edge of clock 1 to that of clock 3), bits 6 and 8 on the input |
+| 3 | bits 6 and 8 return to their drivers, 0.36 ns after the sampling switches' control falls at tt; bit 11 is the first trial |
 | 4 to 15 | twelve decisions, one per falling edge (clk_cmp high for the second half of each clock) |
 | 0 to 10 of the next frame | the kept weights are summed and scaled while the next frame converts |
 | 11 of the next frame | done pulses for one clock, and raw and code change with it (23.5 clocks after the sampling switches open) |
 
 The top plates follow the input through the sampling switch and the 100 ohm source, so the
-held value is the input as it was 0.31 to 0.39 ns before the sampling control falls (309 ps at
-ff_hot, 363 ps at tt, 387 ps at ss_cold), and the held sine's gain is 0.99993, 0.99942 and
-0.99905 of the input at those corners. Both come from the CI of commit 424a27a (sine bench and
-the front-end deck it runs, schematic cells with the extracted array). A fixed delay is no
+held value is the input as it was 0.31 to 0.37 ns before the sampling control falls (306 ps at
+ff_hot, 355 ps at tt, 369 ps at ss_cold), and beyond the 0.914 that bits 6 and 8 leave the top
+plates, the held sine's gain is 0.99956, 0.99917 and 0.99894 of the input at those corners. Both
+come from the sine bench in the CI run that Results names (schematic cells with the extracted
+array). A fixed delay is no
 error for a sampled signal, so the sine bench compares each code with the ideal code of the
 input at that instant, and with its unrounded ideal value after a gain and an offset are fitted
 out. The sine carries a DC offset of 0.25 LSB, so that the 32 samples do not mirror each other

@@ -786,3 +786,59 @@ at fs and 0.114 at tt, against 0.0049 at tt through 10 ohm: the balance at tt re
 reference's source impedance, which the specification does not set, and the P-side return
 through vref is one of the parts that follow the skew. The datasheet now states the 10 ohm.
 The circuit is unchanged, and the fault stays open in signoff/pending.
+
+## Specified 2 Vpp input clipped against a 1.87 Vpp full scale
+With top-plate sampling the input reached the top plates whole, while the DAC can move them
+differentially by at most 2 vref times the switched share of the top-plate capacitance, less
+the 32 W0 of over-range, so on a 1.0 V reference the full scale stayed below 2 Vpp for any
+sizing of the array (1.87 Vpp at tt). Every SNDR row set its tone at -0.5 dBFS of that full
+scale, so the specified 2 Vpp input was never applied. Rows for it read 31.66, 32.56 and
+30.70 dB on the model at tt, ss_cold and ff_hot and 31.78 dB on transistors at tt, with 7 of
+32 codes at 0 or 1023 (signoff sim on commit 2d453f8).
+
+Bits 6 and 8 of each side now hold the input on their bottom plates while it is sampled, through
+an LVT transmission gate per bit whose driver is off meanwhile. Their capacitors take no charge
+from the input, so the top plates keep 1 - (W6 + W8)/2 of it, 0.914 of the input, while the DAC
+keeps its whole span, and the full scale is 2.05 Vpp at tt. Their weights enter the sampled
+level at half, and W(8) + W(6) = 2 W(7) in unit counts, so the sampling pattern becomes bits 11
+and 2 and the range stays symmetric. The 2 Vpp rows read 59.43 dB on the model at tt and
+61.41 dB on transistors at tt, whose codes run from 13 to 1010 (signoff sim on the sources of
+the fix).
+The testbench's DAC samples the same way, so the ramp's decisions changed: the logic bench's
+listed misses went from five to four, case 11 no longer has ramp codes 2 LSB from the true
+weights' code (4 before), and cases 8 and 10 keep bit 11 1.54 and 1.19 LSB off with 264 and 73
+such codes (278 and 67 before).
+
+## Comparator too slow at the lower top-plate common mode
+Bits 6 and 8 take their bottom plates from the input's 0.9 V to their drivers' levels, on
+average half of vref, so the top plates sit 35 mV lower in conversion, near 0.86 V with the
+sampling switches' channel charge. At that common mode the 1 um tail decided 1 uV in 2.90 ns at
+ss_cold against the 2.7 ns row (comparator bench with the plates at 0.865 V, 2.60 ns at 0.9 V).
+A 1.2 um tail gave 2.69 ns and a 1.4 um tail 2.56 ns, with the noise estimate 2% higher and the
+kick 14% higher at tt; the tail is 1.4 um and the comparator bench and the model's comparator
+decks now hold the plates at 0.86 V (2.55 ns at ss_cold, 1.54 at tt, 1.21 at ff_hot).
+
+## Comparator-on-DAC bench blind to the decision-time threshold swing
+The cmpdac deck found the input at which the comparator turned with all top bits clear and with
+all set, sampling each probe with the pattern that it then decided on. With bits 6 and 8 on the
+input while sampling, the sampled difference moves by about 86 mV either way with the pattern,
+so the deck now centres each search on the difference that zero input leaves and reads the
+threshold on the top plates 0.5 ns before the comparator clock. On the cells of commit 2d453f8
+that reading gives a swing of 0.071 W0 at tt and 0.150 W0 at ff_hot, against 0.0049 and 0.0066
+from the input probe: the switches' charge at sampling leaves the held difference 0.09 mV apart
+between the two patterns at tt (-0.041 and +0.049 mV at zero input), in the same direction as
+the comparator's own threshold moves, so the input probe cancelled the two. A conversion always
+samples with one pattern and decides with many, so it sees the threshold's own swing, which the
+top-plate reading gives. With the fix the swing reads 0.084, 0.027 and 0.181 W0 at tt, ss_cold
+and ff_hot (the 1 um tail gave 0.057 at tt), above the 0.1 W0 row at ff_hot; the item stays
+open with the threshold balance of review W1.
+
+## DAC settling margin smaller at the lower top-plate common mode
+The cdac bench's settling figure, the top-plate difference 5 ns after the bit edges against its
+final level, rose from 0.018 to 0.143, 0.155 and 0.125 W0 at tt, ss_cold and ff_hot once bits 6
+and 8 took the input, still under the 0.25 W0 row. The error is in bit 11's fall, after the
+plates have sat 0.39 V apart for three comparator clocks. At ff_hot, diagnostic copies of the
+deck read 0.125 W0 with the 1 um tail, 0.017 with the tracking switches held off so that the
+plates stay at 0.9 V, and 0.018 with the switches removed, so the figure follows the plates'
+common mode and not the switches or the tail. The whole-circuit benches, which carry the same
+effect, meet their rows; the common mode is left where bits 6 and 8 put it.
