@@ -63,15 +63,15 @@ stand in signoff/pending.
      - major
      - With two sampling bits an input below -0.996 of half scale read code 2, and the
        offset moved the clip codes, so an overdriven ramp gave 11 LSB of INL.
-     - The sampling pattern is bits 11, 7 and 2, and K = 1023/(sum W - 32 W0) keeps 16 W0
-       of over-range at each end.
+     - The sampling pattern starts at half the weight sum (bits 11 and 2 with bits 6 and 8 on
+       the input, Y1), and K = 1023/(sum W - 32 W0) keeps 16 W0 of over-range at each end.
      - Python tests at +-1.02 of full scale; logic bench at -1.02 and +1.02; model inl row
        not built yet
    * - R6
      - major
      - A -0.5 dBFS tone referred to 2 Vpp clipped by 12 LSB a peak.
      - dBFS refers to the converter's own full scale, measured at each corner. A 2 Vpp
-       input saturates at codes 0 and 1023.
+       input lies inside it since Y1.
      - sine bench
    * - R7
      - major

@@ -842,3 +842,14 @@ deck read 0.125 W0 with the 1 um tail, 0.017 with the tracking switches held off
 plates stay at 0.9 V, and 0.018 with the switches removed, so the figure follows the plates'
 common mode and not the switches or the tail. The whole-circuit benches, which carry the same
 effect, meet their rows; the common mode is left where bits 6 and 8 put it.
+
+## Planted driver fault not caught while its row is open
+The CI of commit b8bbe67 failed after 6,605 s on make's test of a sign-off's last line. The
+part of its output on record shows the logic bench, the pending list and make's error only, so
+the failing check was not read there; the cause found from the configuration is the planted
+fault driver_pmos_weak, whose one row, comparator_threshold_swing, now fails without it at ff_hot
+(0.181 W0, above), so the fault can no longer turn a passing row into a failing one. The row
+stays open and the fault stays on it, listed in signoff/pending as a miss. The same patch is
+planted a second time as driver_pmos_weak_settling on the DAC bench's settling row, which a
+patched clone of commit b8bbe67 fails at ss_cold (0.391 W0 against 0.25, bit 6's rise through
+the undersized pull-up; 0.121 at tt and 0.095 at ff_hot), so the vref drivers stay guarded.
