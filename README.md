@@ -41,11 +41,15 @@ Model figures come from the real-number model with the controller under Verilato
 block figures the model bench simulates at its own corner. The list of what is not met or not
 built is `signoff/pending`.
 
-CI on a clean clone of commit ea68500 (`bash .ci/run` with an empty HOME, 8 cores of an AMD
-EPYC virtual machine, nothing else running) took 40.2 minutes and 202.6 CPU minutes (12,087 s
-user and 67 s system). Its sign-off of signoff/ovecal_cdac_array.toml ended SIGNOFF PASS and
-that of signoff/ovecal.toml SIGNOFF OPEN, with only the pending rows sine_code_error and
-sine_model_unrounded failing. A clean-clone run of commit c01bf82 on 2 cores (`taskset -c 0,1 bash .ci/run` with an empty HOME) started at 09:05; its sign-off of signoff/ovecal.toml finished its spec runs after 149 minutes (SIGNOFF OPEN's spec part: 41 of 43 rows, the two misses the pending ones above), and the whole run ended green (exit 0, SIGNOFF OPEN, 4 of 4 planted faults caught) after 176.9 minutes and 324.0 CPU minutes (19,346 s user and 94 s system), past CI's limit; see "CI cost".
+CI on a clean clone of commit 6be6d93 (`bash .ci/run` with an empty HOME, 8 cores, nothing
+else running) ended green (exit 0) after 135.3 minutes and 653.1 CPU minutes (38,962 s user and
+223 s system). Its sign-off of signoff/ovecal_cdac_array.toml ended SIGNOFF PASS and that of
+signoff/ovecal.toml SIGNOFF OPEN: 42 of 45 spec rows passed, the misses being the pending rows
+comparator_threshold_swing, sine_code_error and sine_model_unrounded, and 4 of 5 planted faults
+were caught, the miss being the pending driver_pmos_weak, whose row fails without it. That is
+past the 60 minutes aimed at on 8 cores, on a machine that ran the same decks about 2.4 times
+slower than in the CI of commit ea68500 (see "CI cost"). The last 2-core run is that of commit
+c01bf82, which ended green after 176.9 minutes, past CI's limit.
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
@@ -91,6 +95,7 @@ a whole clean-clone `.ci/run` on 8 cores of the same kind of machine with nothin
 | 424a27a | 76.7 | 411 | 88% | 396.4 | 301.7 (76%) |
 | 05fa43e | 59.4 | | | 257 | 235 (91%) |
 | ea68500 | 40.2 | 202.6 | 43% | 190.8 | 124.8 (65%) |
+| 6be6d93 | 135.3 | 653.1 | 140% | 649.0 | 426.7 (66%) |
 
 The figures of commit 0233db5 are its CI's user time and the summed wall time of its runs, which
 stood for their CPU because that CI printed no bench CPU; those of commit 05fa43e come from the
@@ -101,6 +106,43 @@ beside it and took 64.0 minutes and 344.7 CPU minutes: CPU figures compare only 
 holds nothing else.
 
 The 2-core run of commit c01bf82, whose benches simulate less than those of commit ea68500 (cal 13.69 and 12.29 us, dc_codes 5.57 us), is not a measure of the commit alone: each bench took 1.2 to 2.2 times the CPU minutes that the same bench took in the 8-core CI of commit ea68500 (cal at tt 12.9 against 10.5, the third mismatch draw 21.5 against 9.6, dc_codes at tt 11.9 against 7.9, the model bench at tt 8.5 against 4.7, sine at tt 15.9 against 11.8), and the later runs took longer. During the run a fixed single-thread Python loop took 3.4 to 5.6 s of CPU on the free cores of the same machine, depending on the core and the minute; no such loop was timed during the 8-core CI, so the slowdown is read from the benches' CPU alone. From 09:17 to 09:45 up to four single-thread cmpdac runs of another investigation shared the other six cores. Its cal, sine and ramp_start figures were those of the 8-core CI, and dc_codes read error_lsb 1, 0 and 0 and model_lsb 0 at tt, ss_cold and ff_hot. A 2-core machine as fast as the one of the 8-core CI would need at least 101 minutes (202.6 CPU minutes over 2 cores).
+
+The CI of commit 6be6d93 ran on a slower machine, and its circuit simulates more. Run side by
+side on that machine on the day of its CI (with up to eight other single-thread simulations
+beside them for their first seven minutes), the ramp_start bench at tt took 13.0 CPU
+minutes on commit 2d453f8, whose deck and circuit are those of commit ea68500 (5.5 CPU minutes
+in that commit's CI), and 15.3 CPU minutes on the sources of commit 6be6d93, whose bits 6 and 8
+take the input while it is sampled: the machine ran the same deck 2.4 times slower, and the
+circuit costs 18% more. Beyond that the rated 2 Vpp input adds a whole-circuit sine at tt
+(sine_2vpp, 28.0 CPU minutes) and a second record to each model run, and the planted fault
+driver_pmos_weak_settling adds three cdac runs (14.4 CPU minutes). Its sign-off's runs, from
+each Python bench's own CPU line and from wall time for the plain decks and the flow, written by
+`python3 doc/ci_cost.py build/signoff/ovecal` and summed by bench:
+
+| part | bench | runs | CPU min |
+|---|---|---|---|
+| spec | cal | 6 | 194.1 |
+| spec | sine | 3 | 115.7 |
+| spec | dc_codes | 3 | 71.7 |
+| spec | model | 3 | 43.8 |
+| spec | flow | 1 | 31.0 |
+| spec | sine_2vpp | 1 | 28.0 |
+| spec | ramp_start | 1 | 17.2 |
+| spec | cmpdac | 3 | 17.1 |
+| spec | cdac | 3 | 9.3 |
+| spec | bootsw | 3 | 6.6 |
+| spec | ddac | 6 | 4.9 |
+| spec | startup | 3 | 4.8 |
+| spec | logic | 1 | 4.7 |
+| spec | comparator | 3 | 4.0 |
+| fault comparator_pair_small_model | model | 3 | 42.7 |
+| fault driver_pmos_weak | cmpdac | 3 | 26.1 |
+| fault driver_pmos_weak_settling | cdac | 3 | 14.4 |
+| fault comparator_pair_small | comparator | 3 | 7.8 |
+| fault fault_logic | logic | 1 | 5.1 |
+| all | | 50 | 649.0 |
+
+The spec runs took 5,217 s of wall time and the planted faults 2,577 s.
 
 The sign-off's runs in the CI of commit ea68500, from each Python bench's own CPU line (its
 simulator and model runs included) and from wall time for the plain decks and the flow, written
