@@ -249,21 +249,21 @@ SNDR and peak INL of the model's 200 mismatch instances at ff_hot, the corner wi
 ## Range crossings
 
 The short block benches were also run at four crossings of the supply and temperature ranges
-that the sign-off corners do not cover, with `make crossings` on commit 4f2027b. The d-DAC rows
-come from `signoff sim` of the ddac bench at the same crossings on commit 0a9e37f, after the
-d-DAC was redesigned. The leaf cells are schematics and the capacitor array is extracted. Every
-row is met.
+that the sign-off corners do not cover, with `signoff run crossings/ovecal_crossings.toml` (what
+`make crossings` runs) on commit 9e625e9. The leaf cells are schematics and the capacitor array
+is extracted. Every row is met but the threshold swing at the two fast crossings, above the
+project's 0.1 W0 row as at ff_hot; that item is open with the threshold balance.
 
 | figure (bench) | bound | ss, 1.7 V, -40 C, typical R and C | ff, 1.7 V, 85 C, low R and C | ss, 1.7 V, -40 C, low R and C | ff, 1.9 V, 85 C, high R and C |
 |---|---|---|---|---|---|
 | sample phases to start (startup) | 2 | 1 | 1 | 1 | 1 |
-| switch on-resistance (bootsw) | 250 ohm | 148 | 167 | 154 | 142 |
+| switch on-resistance (bootsw) | 250 ohm | 148 | 166 | 154 | 143 |
 | tracking error (bootsw) | 0.44 mV | 0.0007 | 0.0030 | 0.0007 | 0.0025 |
 | longest stress above 1.95 V (bootsw) | 0.5 ns | 0.15 | 0.06 | 0.10 | 0.23 |
-| decision time, 1 uV (comparator) | 2.7 ns (5 ns at the time of the run) | 2.52 | 1.40 | 2.45 | 1.40 |
-| noise, estimate from .noise (comparator) | 500 uV | 178 | 262 | 185 | 245 |
-| settling 5 ns after a bit edge (cdac) | 0.25 W0 | 0.025 | 0.012 | 0.029 | 0.013 |
-| threshold swing with the top bits (cmpdac) | 0.1 W0 | 0.071 | 0.047 | 0.074 | 0.016 |
+| decision time, 1 uV (comparator) | 2.7 ns (the crossings run judges 5 ns) | 2.47 | 1.31 | 2.40 | 1.31 |
+| noise, estimate from .noise (comparator) | 500 uV | 178 | 268 | 185 | 251 |
+| settling 5 ns after a bit edge (cdac) | 0.25 W0 | 0.178 | 0.117 | 0.205 | 0.095 |
+| threshold swing with the top bits, on the top plates (cmpdac) | 0.1 W0 | 0.027 | 0.165 | 0.026 | 0.154 |
 | dummy plates with the d-DAC off (ddac) | 1 mV | 0.0026 | 0.0013 | 0.0026 | 0.0012 |
 | d-DAC error against its line (ddac) | 0.5 step | 0.00000 | 0.00004 | 0.00000 | 0.00006 |
 | d-DAC error 5 ns after a code move (ddac) | 0.25 step | 0.113 | 0.013 | 0.082 | 0.038 |
