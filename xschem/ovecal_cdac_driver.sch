@@ -480,3 +480,4 @@ C {lab_pin.sym} 5980 950 0 0 {name=l8tnac lab=track}
 C {lab_pin.sym} 6020 980 0 1 {name=l8tnad lab=bot8}
 T {hold low turns both drivers of bit 6 off; track joins its bottom plate to vin} 4200 1020 0 0 0.2 0.2 {}
 T {hold low turns both drivers of bit 8 off; track joins its bottom plate to vin} 5600 1020 0 0 0.2 0.2 {}
+T {input switches (MTN, MTP): LVT for a low on-resistance with vin near 0.9 V; the PMOS at LVT's least length, 0.35 um, and twice the NMOS width for its lower mobility; bit 6's pair is half of bit 8's for its smaller plate} 4200 1060 0 0 0.2 0.2 {}

@@ -47,7 +47,7 @@ else running) ended green (exit 0) after 135.3 minutes and 653.1 CPU minutes (38
 signoff/ovecal.toml SIGNOFF OPEN: 42 of 45 spec rows passed, the misses being the pending rows
 comparator_threshold_swing, sine_code_error and sine_model_unrounded, and 4 of 5 planted faults
 were caught, the miss being the pending driver_pmos_weak, whose row fails without it. That is
-past the 60 minutes aimed at on 8 cores, on a machine that ran the same decks about 2.4 times
+past CI's 120-minute stop and the 60 minutes aimed at on 8 cores, on a machine that ran the same decks about 2.4 times
 slower than in the CI of commit ea68500 (see "CI cost"). The last 2-core run is that of commit
 c01bf82, which ended green after 176.9 minutes, past CI's limit.
 

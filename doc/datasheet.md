@@ -48,9 +48,11 @@ full scale is the DAC's span over that share: 2.033 Vpp at ff_hot, 2.048 at tt a
 ss_cold (sine bench, schematic cells with the extracted array, in the CI run that Results
 names). 1 LSB is 2.0 mV at the input and the smallest weight W0 1.30 mV (1.18 mV on the top
 plates). The specified 2 Vpp input therefore converts without clipping; at tt its peaks read
-codes 13 and 1010 (sine_2vpp bench).
-A larger input reads 0 or 1023. The top plates sit near 0.86 V in conversion, 35 mV below the
-input's common mode, because bits 6 and 8 leave it for their drivers' levels.
+codes 13 and 1010 (sine_2vpp bench, schematic cells with the extracted array, in the CI run
+that Results names; W0 from its cdac bench). A larger input reads 0 or 1023. The top plates
+sit near 0.86 V in conversion (0.858 V on average at tt while the sampling switches are open,
+from the same run's sine bench), below the input's common mode, because bits 6 and 8 leave it
+for their drivers' levels.
 
 Every bench drives vref through 10 ohm. The comparator's threshold on the DAC moves with the
 share of the top bits that are set, because the comparator's kick returns through the PMOS
@@ -93,7 +95,7 @@ comparator threshold that calibration measured. Weights are held in sixteenths o
 |---|---|
 | 0 | the frame starts, the sampled pattern is on the DAC |
 | 1 to 2 | sampling switches closed (sample high from the falling edge of clock 1 to that of clock 3), bits 6 and 8 on the input |
-| 3 | bits 6 and 8 return to their drivers, 0.36 ns after the sampling switches' control falls at tt; bit 11 is the first trial |
+| 3 | bits 6 and 8 return to their drivers, 0.36 ns after the sampling switches' control falls at tt (schematic cells, a transient of the analog core on commit b8bbe67, outside the sign-off); bit 11 is the first trial |
 | 4 to 15 | twelve decisions, one per falling edge (clk_cmp high for the second half of each clock) |
 | 0 to 10 of the next frame | the kept weights are summed and scaled while the next frame converts |
 | 11 of the next frame | done pulses for one clock, and raw and code change with it (23.5 clocks after the sampling switches open) |
