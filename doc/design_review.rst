@@ -155,7 +155,7 @@ stand in signoff/pending.
        ten times weaker than the NMOS to vss. The threshold moved with the top bits on vref
        (3.1 W0 between all clear and all set at tt), and the MCTs of the top bits missed by
        1.7 to 2.2 W0.
-     - The drivers return the kick alike: 9 um of LVT PMOS and 0.98 um of LVT NMOS a unit,
+     - The drivers return the kick alike: 9 um of LVT PMOS and 1.1 um of LVT NMOS a unit,
        with the NMOS gate driven from vref through its own pre-inverter, so both see 1.0 V of
        gate drive at any supply. The kick charge itself is unchanged, because neutralizing
        devices on the comparator inputs made ff_hot worse and a smaller input pair costs noise.
@@ -229,17 +229,18 @@ stand in signoff/pending.
    * - W1
      - critical
      - The comparator's threshold balance on the DAC is a ratio of an LVT PMOS to vref against
-       an LVT NMOS to vss, so it follows the N/P skew: cmpdac's swing is 0.0074 W0 at tt and
-       0.064 at ss_cold, but 0.195 W0 at sf and 0.099 at fs (1.8 V, 27 C). No row checks it
-       with mismatch.
-     - Open. Equal series resistors in both driver legs and a capacitor from the comparator's
-       clock to each top plate each moved the swing the same way at sf and fs, and with an
-       ideal reference the swing read 0.114 W0 at tt: the balance rests on vref's 10 ohm
-       source impedance, which the datasheet now states (Design failures, "Threshold balance
-       tried with matched leg resistors and a kick cancel"). The fix and a swing row under
-       mismatch remain the drawn core's work.
-     - comparator_threshold_swing at three corners; the mismatch row and the skewed corners
-       are not built yet
+       an LVT NMOS to vss, so it follows the process: read on the top plates, its swing is
+       0.004, 0.087 and 0.069 W0 at tt, ss_cold and ff_hot through the benches' 10 ohm
+       reference source, of opposite signs at ss_cold and ff_hot, and 0.179, 0.038 and 0.320
+       W0 with an ideal reference. No row checks it with mismatch or at the skewed corners.
+     - The NMOS drivers are 1.1 um a unit, which centres the swing between the corners; the
+       spread of about 0.16 W0 between ss_cold and ff_hot is left, since stronger drivers on
+       both sides narrow it only at a third more gate charge (Design failures, "Threshold
+       balance at the lower top-plate common mode"). The balance rests on the reference's
+       source impedance, which the datasheet states. The row under mismatch and the skewed
+       corners remain the drawn core's work.
+     - comparator_threshold_swing at three corners and the four range crossings; the mismatch
+       row and the skewed corners are not built yet
    * - W2
      - major
      - About 34 uW of the 94.5 uW analog power is driver gate charge, the LSB-section drivers

@@ -6,8 +6,10 @@ S {}
 E {}
 T {ovecal_cdac_driver: bottom-plate drivers of one DAC side} 0 -560 0 0 0.6 0.6 {}
 T {Drivers scale with the bit's unit count, so every bit settles with the same time constant.
-The LVT PMOS to vref (9 um a unit) and the LVT NMOS to vss (0.98 um a unit) return the comparator's
-kick alike, so it stays common mode on the top plates. The NMOS gate swings to vref through its own
+The LVT PMOS to vref (9 um a unit) and the LVT NMOS to vss (1.1 um a unit) return the comparator's
+common-mode kick alike, so that little of it turns differential on the top plates: at 0.98 um a unit
+the NMOS legs bounced more than the PMOS legs with vref's network, and the threshold moved with the
+top bits by 0.18 W0 at ff_hot; 1.1 um centres that move between tt, ss_cold and ff_hot. The NMOS gate swings to vref through its own
 pre-inverter, so both drivers see 1.0 V of gate drive and their balance holds over supply and corners.
 An NMOS gate driven from avdd moved the threshold by up to 0.58 W0 with the top bits at 1.7 V.
 Pre-inverters on avdd turn b high into a bottom plate at vref.
@@ -46,7 +48,7 @@ C {ipin.sym} -300 540 0 0 {name=p29 lab=track}
 C {ipin.sym} -300 570 0 0 {name=p30 lab=track_b}
 C {ipin.sym} -300 600 0 0 {name=p31 lab=hold}
 C {ipin.sym} -300 630 0 0 {name=p32 lab=hold_b}
-T {bit 0: 1 units; drivers 9 um LVT PMOS and 0.98/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 0 470 0 0 0.2 0.2 {}
+T {bit 0: 1 units; drivers 9 um LVT PMOS and 1.1/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 0 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPA0 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l0paa lab=avdd}
 C {lab_pin.sym} 20 600 0 1 {name=l0pab lab=avdd}
@@ -72,12 +74,12 @@ C {lab_pin.sym} 370 570 0 1 {name=l0pba lab=vref}
 C {lab_pin.sym} 370 600 0 1 {name=l0pbb lab=vref}
 C {lab_pin.sym} 330 600 0 0 {name=l0pbc lab=nb0}
 C {lab_pin.sym} 370 630 0 1 {name=l0pbd lab=bot0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 700 0 0 {name=MNB0 L=0.15 W=0.98 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 700 0 0 {name=MNB0 L=0.15 W=1.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 670 0 1 {name=l0nba lab=bot0}
 C {lab_pin.sym} 370 700 0 1 {name=l0nbb lab=vss}
 C {lab_pin.sym} 330 700 0 0 {name=l0nbc lab=nr0}
 C {lab_pin.sym} 370 730 0 1 {name=l0nbd lab=vss}
-T {bit 1: 2 units; drivers 18 um LVT PMOS and 1.96/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 700 470 0 0 0.2 0.2 {}
+T {bit 1: 2 units; drivers 18 um LVT PMOS and 2.2/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 700 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l1paa lab=avdd}
 C {lab_pin.sym} 720 600 0 1 {name=l1pab lab=avdd}
@@ -103,12 +105,12 @@ C {lab_pin.sym} 1070 570 0 1 {name=l1pba lab=vref}
 C {lab_pin.sym} 1070 600 0 1 {name=l1pbb lab=vref}
 C {lab_pin.sym} 1030 600 0 0 {name=l1pbc lab=nb1}
 C {lab_pin.sym} 1070 630 0 1 {name=l1pbd lab=bot1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1050 700 0 0 {name=MNB1 L=0.15 W=1.96 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1050 700 0 0 {name=MNB1 L=0.15 W=2.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 670 0 1 {name=l1nba lab=bot1}
 C {lab_pin.sym} 1070 700 0 1 {name=l1nbb lab=vss}
 C {lab_pin.sym} 1030 700 0 0 {name=l1nbc lab=nr1}
 C {lab_pin.sym} 1070 730 0 1 {name=l1nbd lab=vss}
-T {bit 2: 3 units; drivers 27 um LVT PMOS and 2.94/0.15 um LVT NMOS; pre-inverters 0.9/0.45 um on avdd, 0.42/0.42 um on vref} 1400 470 0 0 0.2 0.2 {}
+T {bit 2: 3 units; drivers 27 um LVT PMOS and 3.3/0.15 um LVT NMOS; pre-inverters 0.9/0.45 um on avdd, 0.42/0.42 um on vref} 1400 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MPA2 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l2paa lab=avdd}
 C {lab_pin.sym} 1420 600 0 1 {name=l2pab lab=avdd}
@@ -134,12 +136,12 @@ C {lab_pin.sym} 1770 570 0 1 {name=l2pba lab=vref}
 C {lab_pin.sym} 1770 600 0 1 {name=l2pbb lab=vref}
 C {lab_pin.sym} 1730 600 0 0 {name=l2pbc lab=nb2}
 C {lab_pin.sym} 1770 630 0 1 {name=l2pbd lab=bot2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 700 0 0 {name=MNB2 L=0.15 W=2.94 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 700 0 0 {name=MNB2 L=0.15 W=3.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1770 670 0 1 {name=l2nba lab=bot2}
 C {lab_pin.sym} 1770 700 0 1 {name=l2nbb lab=vss}
 C {lab_pin.sym} 1730 700 0 0 {name=l2nbc lab=nr2}
 C {lab_pin.sym} 1770 730 0 1 {name=l2nbd lab=vss}
-T {bit 3: 6 units; drivers 54 um LVT PMOS and 5.88/0.15 um LVT NMOS; pre-inverters 1.8/0.9 um on avdd, 1/0.42 um on vref} 2100 470 0 0 0.2 0.2 {}
+T {bit 3: 6 units; drivers 54 um LVT PMOS and 6.6/0.15 um LVT NMOS; pre-inverters 1.8/0.9 um on avdd, 1/0.42 um on vref} 2100 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPA3 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l3paa lab=avdd}
 C {lab_pin.sym} 2120 600 0 1 {name=l3pab lab=avdd}
@@ -165,12 +167,12 @@ C {lab_pin.sym} 2470 570 0 1 {name=l3pba lab=vref}
 C {lab_pin.sym} 2470 600 0 1 {name=l3pbb lab=vref}
 C {lab_pin.sym} 2430 600 0 0 {name=l3pbc lab=nb3}
 C {lab_pin.sym} 2470 630 0 1 {name=l3pbd lab=bot3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2450 700 0 0 {name=MNB3 L=0.15 W=5.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2450 700 0 0 {name=MNB3 L=0.15 W=6.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2470 670 0 1 {name=l3nba lab=bot3}
 C {lab_pin.sym} 2470 700 0 1 {name=l3nbb lab=vss}
 C {lab_pin.sym} 2430 700 0 0 {name=l3nbc lab=nr3}
 C {lab_pin.sym} 2470 730 0 1 {name=l3nbd lab=vss}
-T {bit 4: 11 units; drivers 99 um LVT PMOS and 10.78/0.15 um LVT NMOS; pre-inverters 3.3/1.65 um on avdd, 1/0.42 um on vref} 2800 470 0 0 0.2 0.2 {}
+T {bit 4: 11 units; drivers 99 um LVT PMOS and 12.1/0.15 um LVT NMOS; pre-inverters 3.3/1.65 um on avdd, 1/0.42 um on vref} 2800 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MPA4 L=0.15 W=3.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l4paa lab=avdd}
 C {lab_pin.sym} 2820 600 0 1 {name=l4pab lab=avdd}
@@ -196,12 +198,12 @@ C {lab_pin.sym} 3170 570 0 1 {name=l4pba lab=vref}
 C {lab_pin.sym} 3170 600 0 1 {name=l4pbb lab=vref}
 C {lab_pin.sym} 3130 600 0 0 {name=l4pbc lab=nb4}
 C {lab_pin.sym} 3170 630 0 1 {name=l4pbd lab=bot4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 700 0 0 {name=MNB4 L=0.15 W=10.78 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 700 0 0 {name=MNB4 L=0.15 W=12.1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3170 670 0 1 {name=l4nba lab=bot4}
 C {lab_pin.sym} 3170 700 0 1 {name=l4nbb lab=vss}
 C {lab_pin.sym} 3130 700 0 0 {name=l4nbc lab=nr4}
 C {lab_pin.sym} 3170 730 0 1 {name=l4nbd lab=vss}
-T {bit 5: 20 units; drivers 180 um LVT PMOS and 19.6/0.15 um LVT NMOS; pre-inverters 6/3 um on avdd, 1/0.42 um on vref} 3500 470 0 0 0.2 0.2 {}
+T {bit 5: 20 units; drivers 180 um LVT PMOS and 22/0.15 um LVT NMOS; pre-inverters 6/3 um on avdd, 1/0.42 um on vref} 3500 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=MPA5 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 570 0 1 {name=l5paa lab=avdd}
 C {lab_pin.sym} 3520 600 0 1 {name=l5pab lab=avdd}
@@ -227,12 +229,12 @@ C {lab_pin.sym} 3870 570 0 1 {name=l5pba lab=vref}
 C {lab_pin.sym} 3870 600 0 1 {name=l5pbb lab=vref}
 C {lab_pin.sym} 3830 600 0 0 {name=l5pbc lab=nb5}
 C {lab_pin.sym} 3870 630 0 1 {name=l5pbd lab=bot5}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3850 700 0 0 {name=MNB5 L=0.15 W=19.6 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3850 700 0 0 {name=MNB5 L=0.15 W=22 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3870 670 0 1 {name=l5nba lab=bot5}
 C {lab_pin.sym} 3870 700 0 1 {name=l5nbb lab=vss}
 C {lab_pin.sym} 3830 700 0 0 {name=l5nbc lab=nr5}
 C {lab_pin.sym} 3870 730 0 1 {name=l5nbd lab=vss}
-T {bit 6: 1 units; drivers 9 um LVT PMOS and 0.98/0.15 um LVT NMOS; pre-gates NAND 0.84/0.84 um on avdd, NOR 0.84/0.42 um on vref; input switch 1/0.15 um and 2/0.35 um LVT} 4200 470 0 0 0.2 0.2 {}
+T {bit 6: 1 units; drivers 9 um LVT PMOS and 1.1/0.15 um LVT NMOS; pre-gates NAND 0.84/0.84 um on avdd, NOR 0.84/0.42 um on vref; input switch 1/0.15 um and 2/0.35 um LVT} 4200 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 600 0 0 {name=MPA6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 570 0 1 {name=l6paa lab=avdd}
 C {lab_pin.sym} 4220 600 0 1 {name=l6pab lab=avdd}
@@ -258,12 +260,12 @@ C {lab_pin.sym} 4570 570 0 1 {name=l6pba lab=vref}
 C {lab_pin.sym} 4570 600 0 1 {name=l6pbb lab=vref}
 C {lab_pin.sym} 4530 600 0 0 {name=l6pbc lab=nb6}
 C {lab_pin.sym} 4570 630 0 1 {name=l6pbd lab=bot6}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4550 700 0 0 {name=MNB6 L=0.15 W=0.98 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4550 700 0 0 {name=MNB6 L=0.15 W=1.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4570 670 0 1 {name=l6nba lab=bot6}
 C {lab_pin.sym} 4570 700 0 1 {name=l6nbb lab=vss}
 C {lab_pin.sym} 4530 700 0 0 {name=l6nbc lab=nr6}
 C {lab_pin.sym} 4570 730 0 1 {name=l6nbd lab=vss}
-T {bit 7: 2 units; drivers 18 um LVT PMOS and 1.96/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 4900 470 0 0 0.2 0.2 {}
+T {bit 7: 2 units; drivers 18 um LVT PMOS and 2.2/0.15 um LVT NMOS; pre-inverters 0.84/0.42 um on avdd, 0.42/0.42 um on vref} 4900 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 600 0 0 {name=MPA7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4920 570 0 1 {name=l7paa lab=avdd}
 C {lab_pin.sym} 4920 600 0 1 {name=l7pab lab=avdd}
@@ -289,12 +291,12 @@ C {lab_pin.sym} 5270 570 0 1 {name=l7pba lab=vref}
 C {lab_pin.sym} 5270 600 0 1 {name=l7pbb lab=vref}
 C {lab_pin.sym} 5230 600 0 0 {name=l7pbc lab=nb7}
 C {lab_pin.sym} 5270 630 0 1 {name=l7pbd lab=bot7}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5250 700 0 0 {name=MNB7 L=0.15 W=1.96 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5250 700 0 0 {name=MNB7 L=0.15 W=2.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5270 670 0 1 {name=l7nba lab=bot7}
 C {lab_pin.sym} 5270 700 0 1 {name=l7nbb lab=vss}
 C {lab_pin.sym} 5230 700 0 0 {name=l7nbc lab=nr7}
 C {lab_pin.sym} 5270 730 0 1 {name=l7nbd lab=vss}
-T {bit 8: 3 units; drivers 27 um LVT PMOS and 2.94/0.15 um LVT NMOS; pre-gates NAND 0.9/0.9 um on avdd, NOR 0.84/0.42 um on vref; input switch 2/0.15 um and 4/0.35 um LVT} 5600 470 0 0 0.2 0.2 {}
+T {bit 8: 3 units; drivers 27 um LVT PMOS and 3.3/0.15 um LVT NMOS; pre-gates NAND 0.9/0.9 um on avdd, NOR 0.84/0.42 um on vref; input switch 2/0.15 um and 4/0.35 um LVT} 5600 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 600 0 0 {name=MPA8 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 570 0 1 {name=l8paa lab=avdd}
 C {lab_pin.sym} 5620 600 0 1 {name=l8pab lab=avdd}
@@ -320,12 +322,12 @@ C {lab_pin.sym} 5970 570 0 1 {name=l8pba lab=vref}
 C {lab_pin.sym} 5970 600 0 1 {name=l8pbb lab=vref}
 C {lab_pin.sym} 5930 600 0 0 {name=l8pbc lab=nb8}
 C {lab_pin.sym} 5970 630 0 1 {name=l8pbd lab=bot8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5950 700 0 0 {name=MNB8 L=0.15 W=2.94 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5950 700 0 0 {name=MNB8 L=0.15 W=3.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5970 670 0 1 {name=l8nba lab=bot8}
 C {lab_pin.sym} 5970 700 0 1 {name=l8nbb lab=vss}
 C {lab_pin.sym} 5930 700 0 0 {name=l8nbc lab=nr8}
 C {lab_pin.sym} 5970 730 0 1 {name=l8nbd lab=vss}
-T {bit 9: 6 units; drivers 54 um LVT PMOS and 5.88/0.15 um LVT NMOS; pre-inverters 1.8/0.9 um on avdd, 1/0.42 um on vref} 6300 470 0 0 0.2 0.2 {}
+T {bit 9: 6 units; drivers 54 um LVT PMOS and 6.6/0.15 um LVT NMOS; pre-inverters 1.8/0.9 um on avdd, 1/0.42 um on vref} 6300 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 600 0 0 {name=MPA9 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 570 0 1 {name=l9paa lab=avdd}
 C {lab_pin.sym} 6320 600 0 1 {name=l9pab lab=avdd}
@@ -351,12 +353,12 @@ C {lab_pin.sym} 6670 570 0 1 {name=l9pba lab=vref}
 C {lab_pin.sym} 6670 600 0 1 {name=l9pbb lab=vref}
 C {lab_pin.sym} 6630 600 0 0 {name=l9pbc lab=nb9}
 C {lab_pin.sym} 6670 630 0 1 {name=l9pbd lab=bot9}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6650 700 0 0 {name=MNB9 L=0.15 W=5.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6650 700 0 0 {name=MNB9 L=0.15 W=6.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6670 670 0 1 {name=l9nba lab=bot9}
 C {lab_pin.sym} 6670 700 0 1 {name=l9nbb lab=vss}
 C {lab_pin.sym} 6630 700 0 0 {name=l9nbc lab=nr9}
 C {lab_pin.sym} 6670 730 0 1 {name=l9nbd lab=vss}
-T {bit 10: 11 units; drivers 99 um LVT PMOS and 10.78/0.15 um LVT NMOS; pre-inverters 3.3/1.65 um on avdd, 1/0.42 um on vref} 7000 470 0 0 0.2 0.2 {}
+T {bit 10: 11 units; drivers 99 um LVT PMOS and 12.1/0.15 um LVT NMOS; pre-inverters 3.3/1.65 um on avdd, 1/0.42 um on vref} 7000 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7000 600 0 0 {name=MPA10 L=0.15 W=3.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7020 570 0 1 {name=l10paa lab=avdd}
 C {lab_pin.sym} 7020 600 0 1 {name=l10pab lab=avdd}
@@ -382,12 +384,12 @@ C {lab_pin.sym} 7370 570 0 1 {name=l10pba lab=vref}
 C {lab_pin.sym} 7370 600 0 1 {name=l10pbb lab=vref}
 C {lab_pin.sym} 7330 600 0 0 {name=l10pbc lab=nb10}
 C {lab_pin.sym} 7370 630 0 1 {name=l10pbd lab=bot10}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7350 700 0 0 {name=MNB10 L=0.15 W=10.78 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7350 700 0 0 {name=MNB10 L=0.15 W=12.1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7370 670 0 1 {name=l10nba lab=bot10}
 C {lab_pin.sym} 7370 700 0 1 {name=l10nbb lab=vss}
 C {lab_pin.sym} 7330 700 0 0 {name=l10nbc lab=nr10}
 C {lab_pin.sym} 7370 730 0 1 {name=l10nbd lab=vss}
-T {bit 11: 20 units; drivers 180 um LVT PMOS and 19.6/0.15 um LVT NMOS; pre-inverters 6/3 um on avdd, 1/0.42 um on vref} 7700 470 0 0 0.2 0.2 {}
+T {bit 11: 20 units; drivers 180 um LVT PMOS and 22/0.15 um LVT NMOS; pre-inverters 6/3 um on avdd, 1/0.42 um on vref} 7700 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7700 600 0 0 {name=MPA11 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7720 570 0 1 {name=l11paa lab=avdd}
 C {lab_pin.sym} 7720 600 0 1 {name=l11pab lab=avdd}
@@ -413,7 +415,7 @@ C {lab_pin.sym} 8070 570 0 1 {name=l11pba lab=vref}
 C {lab_pin.sym} 8070 600 0 1 {name=l11pbb lab=vref}
 C {lab_pin.sym} 8030 600 0 0 {name=l11pbc lab=nb11}
 C {lab_pin.sym} 8070 630 0 1 {name=l11pbd lab=bot11}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 8050 700 0 0 {name=MNB11 L=0.15 W=19.6 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8050 700 0 0 {name=MNB11 L=0.15 W=22 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 8070 670 0 1 {name=l11nba lab=bot11}
 C {lab_pin.sym} 8070 700 0 1 {name=l11nbb lab=vss}
 C {lab_pin.sym} 8030 700 0 0 {name=l11nbc lab=nr11}

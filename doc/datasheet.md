@@ -57,13 +57,13 @@ for their drivers' levels.
 Every bench drives vref through 10 ohm. The comparator's threshold on the DAC moves with the
 share of the top bits that are set, because the comparator's kick returns through the PMOS
 drivers to vref on one side and the NMOS drivers to vss on the other. Read on the top plates
-before the comparator clock, it moves by 0.084, 0.027 and 0.181 W0 between the top bits clear
+before the comparator clock, it moves by 0.004, 0.087 and 0.069 W0 between the top bits clear
 and set at tt, ss_cold and ff_hot through 10 ohm (cmpdac bench in the CI run that Results names),
-above the project's 0.1 W0 row at ff_hot, and the model carries that line. The balance depends
-on the reference's source impedance: with an ideal reference the deck's earlier input probe
-read 0.114 W0 at tt against 0.0049 through 10 ohm (cells of commit c01bf82; Design failures,
-"Threshold balance tried with matched leg resistors and a kick cancel"). Until the threshold
-balance is mended, use a reference of about 10 ohm.
+within the project's 0.1 W0 row, and the model carries that line. The balance depends on the
+reference's source impedance: with an ideal reference the same deck reads 0.179, 0.038 and
+0.320 W0 (signoff sim on the sources of the commit that widens the NMOS drivers, outside the sign-off; Design
+failures, "Threshold balance at the lower top-plate common mode"). Until the threshold balance
+is mended, use a reference of about 10 ohm.
 
 ## Starting the converter
 

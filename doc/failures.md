@@ -853,3 +853,45 @@ stays open and the fault stays on it, listed in signoff/pending as a miss. The s
 planted a second time as driver_pmos_weak_settling on the DAC bench's settling row, which a
 patched clone of commit b8bbe67 fails at ss_cold (0.391 W0 against 0.25, bit 6's rise through
 the undersized pull-up; 0.121 at tt and 0.095 at ff_hot), so the vref drivers stay guarded.
+
+## Threshold balance at the lower top-plate common mode
+Once bits 6 and 8 took the input, the comparator's threshold read on the top plates moved with
+the top bits by 0.084, 0.027 and 0.181 W0 at tt, ss_cold and ff_hot (cmpdac bench, signoff sim
+on the sources of commit 6be6d93, schematic cells with the extracted array), with the set
+pattern above the clear one at tt and ff_hot and below it at ss_cold. A probe of the deck at
+ff_hot showed the plates flat from 3 ns after hold to the clock, then a common-mode drop of
+13 mV at the clock edge, whose return through the drivers moved the difference by about
+0.065 mV with the pattern's sign: bit 11's bottom plate on vss fell 0.49 mV through its NMOS and
+the one on vref 0.44 mV through its PMOS and vref's network, so the NMOS legs were the softer
+side. Each change below was run at the three corners on scratch copies (cmpdac deck, signed
+set minus clear in W0):
+
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none (NMOS 0.98 um a unit) | +0.084 | -0.027 | +0.181 |
+| vref decoupling an ideal 20 pF in place of the gate-oxide capacitor | +0.076 | -0.041 | +0.190 |
+| vref decoupling an ideal 40 pF | +0.115 | -0.022 | +0.250 |
+| half the gate-oxide decoupling, NMOS 1.12 times | -0.002 | -0.085 | +0.073 |
+| vref decoupling an ideal 10 pF, NMOS 1.12 times | -0.027 | -0.104 | +0.049 |
+| NMOS pre-inverter pull-ups of bits 9 to 11 at 4 um in place of 1 um | +0.086 | -0.025 | +0.183 |
+| 6 fF from the comparator clock to each top plate | +0.120 | +0.022 | +0.195 |
+| NMOS of bits 9 to 11 1.15 times | -0.003 | -0.086 | +0.073 |
+| NMOS of every bit 1.10 times | +0.010 | -0.077 | +0.088 |
+| NMOS of every bit 1.12 times | -0.002 | -0.085 | +0.071 |
+| NMOS of every bit 1.15 times | -0.021 | -0.098 | +0.047 |
+| NMOS of every bit 1.20 times | -0.050 | -0.117 | +0.011 |
+| NMOS 1.35 and PMOS 1.2 times | -0.029 | -0.093 | +0.035 |
+| NMOS 1.41 and PMOS 1.33 times | -0.008 | -0.075 | +0.060 |
+| NMOS 1.5 and PMOS 1.33 times | -0.042 | -0.095 | +0.013 |
+
+The decoupling, the pre-inverters and a kick cancel leave the spread between ss_cold and ff_hot
+(0.21 W0) and shift the centre; a wider NMOS shifts the centre and narrows the spread a little,
+and stronger drivers on both sides narrow it further (0.11 to 0.14 W0) at a third more driver
+gate charge from avdd. The NMOS drivers are now 1.1 um a unit, which centres the swing without
+adding power: 0.004, 0.087 and 0.069 W0 at tt, ss_cold and ff_hot (signoff sim on the sources
+of the commit that widens them), and the threshold-swing row at the four range crossings is
+met. The spread between ss_cold and ff_hot, about 0.16 W0, is left: it follows the comparator's
+speed against the return's time constants, and the stronger drivers that narrow it cost power.
+With vref's source cut from the benches' 10 ohm to 0.01 ohm the widened drivers read 0.179,
+0.038 and 0.320 W0, so the balance still rests on the reference's source impedance, which the
+datasheet states. The planted fault driver_pmos_weak fails this row again.
