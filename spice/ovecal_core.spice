@@ -49,10 +49,14 @@ xbsam sample_d vss vss dvdd dvdd sample sky130_fd_sc_hd__buf_2
 xisam sample_d vss vss dvdd dvdd sample_b sky130_fd_sc_hd__inv_2
 
 * bit 6 and 8 input switches, break before make against their drivers
-* track follows sample two buffers late, so the bottom plates let go of the input after the top
-* plates have; hold falls as soon as sample rises and rises only once track has fallen
-xbtrk1 sample vss vss dvdd dvdd track_early sky130_fd_sc_hd__buf_1
-xbtrk2 track_early vss vss dvdd dvdd track sky130_fd_sc_hd__buf_1
+* track follows sample one buffer late, so the input switches let go of the input together with
+* the sampling switches, whose gates fall through their own discharge path in the same tenth of a
+* nanosecond; with one buffer the codes' gain against the ideal is 0.99934, 0.99955 and 0.99969
+* at tt, ss_cold and ff_hot, against 0.99898, 0.99930 and 0.99905 with two, and at ff_hot the held
+* input sits 0.0005% below the tracking share with one buffer, 0.035% with two and 0.046% with a
+* clean gap of four (sine bench, front-end deck);
+* hold falls as soon as sample rises and rises only once track has fallen
+xbtrk sample vss vss dvdd dvdd track sky130_fd_sc_hd__buf_1
 xitrk track vss vss dvdd dvdd track_b sky130_fd_sc_hd__inv_1
 xnhold sample_d track vss vss dvdd dvdd hold sky130_fd_sc_hd__nor2_1
 xihold hold vss vss dvdd dvdd hold_b sky130_fd_sc_hd__inv_1

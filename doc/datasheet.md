@@ -95,7 +95,7 @@ comparator threshold that calibration measured. Weights are held in sixteenths o
 |---|---|
 | 0 | the frame starts, the sampled pattern is on the DAC |
 | 1 to 2 | sampling switches closed (sample high from the falling edge of clock 1 to that of clock 3), bits 6 and 8 on the input |
-| 3 | bits 6 and 8 return to their drivers, 0.36 ns after the sampling switches' control falls at tt (schematic cells, a transient of the analog core on commit b8bbe67, outside the sign-off); bit 11 is the first trial |
+| 3 | bits 6 and 8 let go of the input with the sampling switches (their switches' gate crossing mid-swing 0.23 ns after the sampling control falls at tt, the sampling switches' gates crossing 0.9 V at 0.26 ns) and return to their drivers, whose enable crosses mid-swing at 0.43 ns (schematic cells, a transient of the analog core on the sources of the commit whose input switches let go one buffer after sample, outside the sign-off); bit 11 is the first trial |
 | 4 to 15 | twelve decisions, one per falling edge (clk_cmp high for the second half of each clock) |
 | 0 to 10 of the next frame | the kept weights are summed and scaled while the next frame converts |
 | 11 of the next frame | done pulses for one clock, and raw and code change with it (23.5 clocks after the sampling switches open) |

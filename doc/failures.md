@@ -895,3 +895,33 @@ speed against the return's time constants, and the stronger drivers that narrow 
 With vref's source cut from the benches' 10 ohm to 0.01 ohm the widened drivers read 0.179,
 0.038 and 0.320 W0, so the balance still rests on the reference's source impedance, which the
 datasheet states. The planted fault driver_pmos_weak fails this row again.
+
+## Sine codes a code off at ff_hot once bits 6 and 8 took the input
+Once bits 6 and 8 held the input on their bottom plates, the sine_code_error row read 0.559 LSB
+at ff_hot against 0.5 (0.177 before), and 0.468 and 0.354 at tt and ss_cold (sine bench on the
+sources of the commit that samples the input on bits 6 and 8): every miss was one code, the codes
+lay 0.353 LSB rms from their unrounded ideal values, and the fitted gain of the codes against
+those values was 0.99905, so the codes near either end of the sine fell a code inward. Three
+attempts, each run with the sine bench at ff_hot and the last at every corner:
+
+| attempt | tt | ss_cold | ff_hot | code gain at tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| NMOS drivers at 1.1 um a unit (for the threshold swing, above) | 0.559 | 0.468 | 0.586 | 0.99898, 0.99930, 0.99905 |
+| the input switches let go four buffers after sample in place of two | | | 0.586 | ff_hot 0.99905 |
+| the input switches let go one buffer after sample | 0.433 | 0.354 | 0.468 | 0.99934, 0.99955, 0.99969 |
+
+The first row is the clean-clone CI of commit ae98000; the others are signoff sim on scratch
+copies of its sources. The front-end deck of the model bench, run by hand at ff_hot outside the
+sign-off, split the gain: the held input sat 0.035% below the tracking bits' share with two
+buffers, 0.046% below it with four and eight, and 0.0005% with one, while removing the
+comparator, S_eq or the sampling switch's drain junction moved it by 0.002% or less, and without
+the input switches (bits 6 and 8 on their drivers throughout) the held input was within 0.006% of
+the source. A transient at tt showed the sampling switches' gates crossing 0.9 V 0.259 ns after
+the control falls and track crossing mid-swing 0.280 ns after it with two buffers, so the
+two-buffer order left no clean gap. With one buffer track crosses at 0.226 ns, 0.03 ns before the
+switches' gates, and the held input keeps the share at ff_hot. The input switches now let go one
+buffer after sample. The cost is the bottom plates' sampling order: at ff_hot the transistor
+sine's SNDR reads 59.57 dB against 59.95 with two buffers and sine_model_unrounded 0.259 LSB
+against 0.162 (0.201 and 0.324 at tt and ss_cold, where it was already open); the model bench at
+ff_hot reads sndr 58.845 dB, inl 0.829 LSB and sndr_2vpp 59.166 dB, dc_codes 0 LSB, and cmpdac
+0.005, 0.086 and 0.068 W0 at the three corners (signoff sim on the same sources).
