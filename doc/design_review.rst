@@ -230,7 +230,7 @@ stand in signoff/pending.
      - critical
      - The comparator's threshold balance on the DAC is a ratio of an LVT PMOS to vref against
        an LVT NMOS to vss, so it follows the process: read on the top plates, its swing is
-       0.004, 0.087 and 0.069 W0 at tt, ss_cold and ff_hot through the benches' 10 ohm
+       0.005, 0.086 and 0.068 W0 at tt, ss_cold and ff_hot through the benches' 10 ohm
        reference source, of opposite signs at ss_cold and ff_hot, and 0.179, 0.038 and 0.320
        W0 with an ideal reference. No row checks it with mismatch or at the skewed corners.
      - The NMOS drivers are 1.1 um a unit, which centres the swing between the corners; the

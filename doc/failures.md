@@ -887,9 +887,9 @@ set minus clear in W0):
 The decoupling, the pre-inverters and a kick cancel leave the spread between ss_cold and ff_hot
 (0.21 W0) and shift the centre; a wider NMOS shifts the centre and narrows the spread a little,
 and stronger drivers on both sides narrow it further (0.11 to 0.14 W0) at a third more driver
-gate charge from avdd. The NMOS drivers are now 1.1 um a unit, which centres the swing without
-adding power: 0.004, 0.087 and 0.069 W0 at tt, ss_cold and ff_hot (signoff sim on the sources
-of the commit that widens them), and the threshold-swing row at the four range crossings is
+gate charge from avdd. The NMOS drivers are now 1.1 um a unit, which centres the swing at no
+measurable power (94.9 uW at tt in the CI of commit ca48a79, 94.6 before): 0.004, 0.087 and 0.069 W0 at tt, ss_cold and ff_hot (signoff sim on the sources
+of commit ae98000), and the threshold-swing row at the four range crossings is
 met. The spread between ss_cold and ff_hot, about 0.16 W0, is left: it follows the comparator's
 speed against the return's time constants, and the stronger drivers that narrow it cost power.
 With vref's source cut from the benches' 10 ohm to 0.01 ohm the widened drivers read 0.179,
@@ -924,4 +924,6 @@ buffer after sample. The cost is the bottom plates' sampling order: at ff_hot th
 sine's SNDR reads 59.57 dB against 59.95 with two buffers and sine_model_unrounded 0.259 LSB
 against 0.162 (0.201 and 0.324 at tt and ss_cold, where it was already open); the model bench at
 ff_hot reads sndr 58.845 dB, inl 0.829 LSB and sndr_2vpp 59.166 dB, dc_codes 0 LSB, and cmpdac
-0.005, 0.086 and 0.068 W0 at the three corners (signoff sim on the same sources).
+0.005, 0.086 and 0.068 W0 at the three corners (signoff sim on the same sources). In the
+clean-clone CI of commit ca48a79 the rated 2 Vpp sine at tt reads 60.6 dB against 61.4 in that
+of commit 6be6d93, and the transistor sine 60.8, 59.9 and 59.6 dB at tt, ss_cold and ff_hot.
