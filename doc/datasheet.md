@@ -60,7 +60,7 @@ drivers to vref on one side and the NMOS drivers to vss on the other. Read on th
 before the comparator clock, it moves by 0.005, 0.086 and 0.068 W0 between the top bits clear
 and set at tt, ss_cold and ff_hot through 10 ohm (cmpdac bench in the CI run that Results names),
 within the project's 0.1 W0 row, and the model carries that line. The balance depends on the
-reference's source impedance: with an ideal reference the same deck reads 0.179, 0.038 and
+reference's source impedance: with an ideal reference the same deck read 0.179, 0.038 and
 0.320 W0 (signoff sim on the sources of commit ae98000, outside the sign-off; Design
 failures, "Threshold balance at the lower top-plate common mode"). Until the threshold balance
 is mended, use a reference of about 10 ohm.
@@ -95,7 +95,7 @@ comparator threshold that calibration measured. Weights are held in sixteenths o
 |---|---|
 | 0 | the frame starts, the sampled pattern is on the DAC |
 | 1 to 2 | sampling switches closed (sample high from the falling edge of clock 1 to that of clock 3), bits 6 and 8 on the input |
-| 3 | bits 6 and 8 let go of the input with the sampling switches (their switches' gate crossing mid-swing 0.23 ns after the sampling control falls at tt, the sampling switches' gates crossing 0.9 V at 0.26 ns) and return to their drivers, whose enable crosses mid-swing at 0.43 ns (schematic cells, a transient of the analog core on the sources of the commit whose input switches let go one buffer after sample, outside the sign-off); bit 11 is the first trial |
+| 3 | bits 6 and 8 let go of the input with the sampling switches (their switches' gate crossing mid-swing 0.23 ns after the sampling control falls at tt, the sampling switches' gates crossing 0.9 V at 0.26 ns) and return to their drivers, whose enable crosses mid-swing at 0.43 ns (schematic cells, a transient of the analog core on the sources of commit ca48a79, outside the sign-off); bit 11 is the first trial |
 | 4 to 15 | twelve decisions, one per falling edge (clk_cmp high for the second half of each clock) |
 | 0 to 10 of the next frame | the kept weights are summed and scaled while the next frame converts |
 | 11 of the next frame | done pulses for one clock, and raw and code change with it (23.5 clocks after the sampling switches open) |
