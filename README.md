@@ -41,15 +41,16 @@ Model figures come from the real-number model with the controller under Verilato
 block figures the model bench simulates at its own corner. The list of what is not met or not
 built is `signoff/pending`.
 
-CI on a clean clone of commit 6be6d93 (`bash .ci/run` with an empty HOME, 8 cores, nothing
-else running) ended green (exit 0) after 135.3 minutes and 653.1 CPU minutes (38,962 s user and
-223 s system). Its sign-off of signoff/ovecal_cdac_array.toml ended SIGNOFF PASS and that of
-signoff/ovecal.toml SIGNOFF OPEN: 42 of 45 spec rows passed, the misses being the pending rows
-comparator_threshold_swing, sine_code_error and sine_model_unrounded, and 4 of 5 planted faults
-were caught, the miss being the pending driver_pmos_weak, whose row fails without it. That is
-past CI's 120-minute stop and the 60 minutes aimed at on 8 cores, on a machine that ran the same decks about 2.4 times
-slower than in the CI of commit ea68500 (see "CI cost"). The last 2-core run is that of commit
-c01bf82, which ended green after 176.9 minutes, past CI's limit.
+CI on a clean clone of commit ca48a79 (`bash .ci/run` with an empty HOME, 8 cores, nothing
+else running) ended green (exit 0) after 35.3 minutes and 170.6 CPU minutes (10,182 s user and
+55 s system). Its sign-off of signoff/ovecal_cdac_array.toml ended SIGNOFF PASS and that of
+signoff/ovecal.toml SIGNOFF OPEN: 44 of 45 spec rows passed, the miss being the pending row
+sine_model_unrounded, and all 5 planted faults were caught. The same commit on 2 cores
+(`taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, nothing else running) ended green
+with the same verdicts after 81.5 minutes and 150.0 CPU minutes (8,961 s user and 38 s system;
+spec runs 3,893 s, planted faults 885 s), within CI's 120-minute stop. Both ran on a machine
+about 3.5 times faster than on the day of commit 6be6d93's CI, which took 135.3 minutes on 8
+cores (see "CI cost").
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the
@@ -96,11 +97,13 @@ a whole clean-clone `.ci/run` on 8 cores of the same kind of machine with nothin
 | 05fa43e | 59.4 | | | 257 | 235 (91%) |
 | ea68500 | 40.2 | 202.6 | 43% | 190.8 | 124.8 (65%) |
 | 6be6d93 | 135.3 | 653.1 | 140% | 649.0 | 426.7 (66%) |
+| ca48a79 | 35.3 | 170.6 | 37% | 166.8 | 103.7 (62%) |
 
 The figures of commit 0233db5 are its CI's user time and the summed wall time of its runs, which
 stood for their CPU because that CI printed no bench CPU; those of commit 05fa43e come from the
 benches' own CPU lines in the review's clean-clone run, whose CI total was not recorded. The
-whole-circuit benches are cal, sine, dc_codes and ramp_start. A CI of commit 2c279bb, the same
+whole-circuit benches are cal, sine, dc_codes and ramp_start, and from commit 6be6d93 on also
+sine_2vpp. A CI of commit 2c279bb, the same
 circuit as ea68500 but for the controller's settling adders, was run while other simulations ran
 beside it and took 64.0 minutes and 344.7 CPU minutes: CPU figures compare only on a machine that
 holds nothing else.
@@ -114,35 +117,46 @@ minutes on commit 2d453f8, whose deck and circuit are those of commit ea68500 (5
 in that commit's CI), and 15.3 CPU minutes on the sources of commit 6be6d93, whose bits 6 and 8
 take the input while it is sampled: the machine ran the same deck 2.4 times slower, and the
 circuit costs 18% more. Beyond that the rated 2 Vpp input adds a whole-circuit sine at tt
-(sine_2vpp, 28.0 CPU minutes) and a second record to each model run, and the planted fault
-driver_pmos_weak_settling adds three cdac runs (14.4 CPU minutes). Its sign-off's runs, from
-each Python bench's own CPU line and from wall time for the plain decks and the flow, written by
-`python3 doc/ci_cost.py build/signoff/ovecal` and summed by bench:
+(sine_2vpp) and a second record to each model run, and the planted fault
+driver_pmos_weak_settling adds three cdac runs. That CI took 653.1 CPU minutes, its spec runs
+5,217 s of wall time and its planted faults 2,577 s.
+
+The CI of commit ca48a79 ran on a machine as fast as, or faster than, that of commit ea68500: on
+the day of its CI the same ramp_start bench at tt took 4.4 CPU minutes on the sources of commit
+898671a (signoff sim with nothing else running), against 15.3 on the day of commit 6be6d93's CI,
+and 4.1 in the CI itself. Its circuit and benches are those of commit 6be6d93 but for the NMOS
+drivers' width and the input switches' timing, so its fall to 170.6 CPU minutes is the machine's
+and not a cut. Its sign-off's runs, from each Python bench's own CPU line and from wall time for
+the plain decks and the flow, written by `python3 doc/ci_cost.py build/signoff/ovecal` and
+summed by bench:
 
 | part | bench | runs | CPU min |
 |---|---|---|---|
-| spec | cal | 6 | 194.1 |
-| spec | sine | 3 | 115.7 |
-| spec | dc_codes | 3 | 71.7 |
-| spec | model | 3 | 43.8 |
-| spec | flow | 1 | 31.0 |
-| spec | sine_2vpp | 1 | 28.0 |
-| spec | ramp_start | 1 | 17.2 |
-| spec | cmpdac | 3 | 17.1 |
-| spec | cdac | 3 | 9.3 |
-| spec | bootsw | 3 | 6.6 |
-| spec | ddac | 6 | 4.9 |
-| spec | startup | 3 | 4.8 |
-| spec | logic | 1 | 4.7 |
-| spec | comparator | 3 | 4.0 |
-| fault comparator_pair_small_model | model | 3 | 42.7 |
-| fault driver_pmos_weak | cmpdac | 3 | 26.1 |
-| fault driver_pmos_weak_settling | cdac | 3 | 14.4 |
-| fault comparator_pair_small | comparator | 3 | 7.8 |
-| fault fault_logic | logic | 1 | 5.1 |
-| all | | 50 | 649.0 |
+| spec | cal | 6 | 48.5 |
+| spec | sine | 3 | 27.6 |
+| spec | dc_codes | 3 | 16.7 |
+| spec | model | 3 | 13.5 |
+| spec | flow | 1 | 10.4 |
+| spec | sine_2vpp | 1 | 6.8 |
+| spec | cmpdac | 3 | 4.4 |
+| spec | ramp_start | 1 | 4.1 |
+| spec | cdac | 3 | 2.3 |
+| spec | ddac | 6 | 1.8 |
+| spec | logic | 1 | 1.7 |
+| spec | bootsw | 3 | 1.6 |
+| spec | startup | 3 | 1.4 |
+| spec | comparator | 3 | 1.2 |
+| fault comparator_pair_small_model | model | 3 | 11.3 |
+| fault driver_pmos_weak | cmpdac | 3 | 6.5 |
+| fault driver_pmos_weak_settling | cdac | 3 | 3.3 |
+| fault comparator_pair_small | comparator | 3 | 2.2 |
+| fault fault_logic | logic | 1 | 1.5 |
+| all | | 53 | 166.8 |
 
-The spec runs took 5,217 s of wall time and the planted faults 2,577 s.
+The spec runs took 1,316 s of wall time and the planted faults 685 s. On 2 cores the same
+commit took 81.5 minutes and 150.0 CPU minutes, its spec runs 3,893 s and its planted faults
+885 s; its sign-off's runs took 151.8 CPU minutes against 166.8 in the 8-core run (sine at tt
+8.1 against 10.7, ramp_start 3.9 against 4.1).
 
 The sign-off's runs in the CI of commit ea68500, from each Python bench's own CPU line (its
 simulator and model runs included) and from wall time for the plain decks and the flow, written
