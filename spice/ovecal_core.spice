@@ -51,10 +51,8 @@ xisam sample_d vss vss dvdd dvdd sample_b sky130_fd_sc_hd__inv_2
 * bit 6 and 8 input switches, break before make against their drivers
 * track follows sample one buffer late, so the input switches let go of the input together with
 * the sampling switches, whose gates fall through their own discharge path in the same tenth of a
-* nanosecond; with one buffer the codes' gain against the ideal is 0.99934, 0.99955 and 0.99969
-* at tt, ss_cold and ff_hot, against 0.99898, 0.99930 and 0.99905 with two, and at ff_hot the held
-* input sits 0.0005% below the tracking share with one buffer, 0.035% with two and 0.046% with a
-* clean gap of four (sine bench, front-end deck);
+* nanosecond; so timed, the codes' gain against the ideal stays within 0.07% at every corner
+* (Design failures, "Sine codes a code off at ff_hot once bits 6 and 8 took the input");
 * hold falls as soon as sample rises and rises only once track has fallen
 xbtrk sample vss vss dvdd dvdd track sky130_fd_sc_hd__buf_1
 xitrk track vss vss dvdd dvdd track_b sky130_fd_sc_hd__inv_1

@@ -7,9 +7,9 @@ E {}
 T {ovecal_cdac_driver: bottom-plate drivers of one DAC side} 0 -560 0 0 0.6 0.6 {}
 T {Drivers scale with the bit's unit count, so every bit settles with the same time constant.
 The LVT PMOS to vref (9 um a unit) and the LVT NMOS to vss (1.1 um a unit) return the comparator's
-common-mode kick alike, so that little of it turns differential on the top plates: at 0.98 um a unit
-the NMOS legs bounced more than the PMOS legs with vref's network, and the threshold moved with the
-top bits by 0.18 W0 at ff_hot; 1.1 um centres that move between tt, ss_cold and ff_hot. The NMOS gate swings to vref through its own
+common-mode kick alike, so that little of it turns differential on the top plates; 1.1 um balances the
+NMOS legs against the PMOS legs with vref's network and centres the threshold's move with the top
+bits between tt, ss_cold and ff_hot. The NMOS gate swings to vref through its own
 pre-inverter, so both drivers see 1.0 V of gate drive and their balance holds over supply and corners.
 An NMOS gate driven from avdd moved the threshold by up to 0.58 W0 with the top bits at 1.7 V.
 Pre-inverters on avdd turn b high into a bottom plate at vref.

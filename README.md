@@ -48,9 +48,11 @@ signoff/ovecal.toml SIGNOFF OPEN: 44 of 45 spec rows passed, the miss being the 
 sine_model_unrounded, and all 5 planted faults were caught. The same commit on 2 cores
 (`taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, nothing else running) ended green
 with the same verdicts after 81.5 minutes and 150.0 CPU minutes (8,961 s user and 38 s system;
-spec runs 3,893 s, planted faults 885 s), within CI's 120-minute stop. Both ran on a machine
-about 3.5 times faster than on the day of commit 6be6d93's CI, which took 135.3 minutes on 8
-cores (see "CI cost").
+spec runs 3,893 s, planted faults 885 s), within CI's 120-minute stop. CI on a clean clone of
+commit e6922b2, whose sources are those of commit ca48a79 with only documents and the open items'
+text changed, ended green on 8 cores after 35.3 minutes and 169.4 CPU minutes with the same
+verdicts. These runs took place on a machine about 3.5 times faster than on the day of commit
+6be6d93's CI, which took 135.3 minutes on 8 cores (see "CI cost").
 
 The model bench runs the comparator's .noise estimate, a threshold search with each
 comparator device's gate shifted in turn (the offset sigma scales each shift's effect by the

@@ -61,7 +61,7 @@ before the comparator clock, it moves by 0.005, 0.086 and 0.068 W0 between the t
 and set at tt, ss_cold and ff_hot through 10 ohm (cmpdac bench in the CI run that Results names),
 within the project's 0.1 W0 row, and the model carries that line. The balance depends on the
 reference's source impedance: with an ideal reference the same deck read 0.179, 0.038 and
-0.320 W0 (signoff sim on the sources of commit ae98000, outside the sign-off; Design
+0.320 W0 (signoff sim on the sources of commit ae98000, schematic cells with the extracted array, outside the sign-off; Design
 failures, "Threshold balance at the lower top-plate common mode"). Until the threshold balance
 is mended, use a reference of about 10 ohm.
 

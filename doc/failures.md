@@ -887,10 +887,10 @@ set minus clear in W0):
 The decoupling, the pre-inverters and a kick cancel leave the spread between ss_cold and ff_hot
 (0.21 W0) and shift the centre; a wider NMOS shifts the centre and narrows the spread a little,
 and stronger drivers on both sides narrow it further (0.11 to 0.14 W0) at a third more driver
-gate charge from avdd. The NMOS drivers are now 1.1 um a unit, which centres the swing at no
-measurable power (94.9 uW at tt in the CI of commit ca48a79, 94.6 before): 0.004, 0.087 and 0.069 W0 at tt, ss_cold and ff_hot (signoff sim on the sources
-of commit ae98000), and the threshold-swing row at the four range crossings is
-met. The spread between ss_cold and ff_hot, about 0.16 W0, is left: it follows the comparator's
+gate charge from avdd. The NMOS drivers are now 1.1 um a unit, which centres the swing for 0.2 uW
+(94.77 uW at tt in the CI of commit ae98000, 94.6 before): 0.004, 0.087 and 0.069 W0 at tt,
+ss_cold and ff_hot (signoff sim on the sources of commit ae98000), and the threshold-swing row at
+the four range crossings is met. The spread between ss_cold and ff_hot, about 0.16 W0, is left: it follows the comparator's
 speed against the return's time constants, and the stronger drivers that narrow it cost power.
 With vref's source cut from the benches' 10 ohm to 0.01 ohm the widened drivers read 0.179,
 0.038 and 0.320 W0, so the balance still rests on the reference's source impedance, which the
